@@ -1,0 +1,42 @@
+SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
+PYTHON ?= python3
+CORNER ?= tt
+
+.PHONY: all function rtl logic pytest signoff test clean
+
+all: function
+
+# CONTROLLER FOR CO-SIMULATION
+rtl: build/rtl/detector_ctrl.vvp
+
+build/rtl/detector_ctrl.vvp: rtl/detector_ctrl_cosim.sv rtl/detector_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+# BENCHES WHILE DESIGNING
+function: rtl
+	signoff sim signoff/detector.toml function --corner $(CORNER) --samples 0
+
+bench-%: rtl
+	signoff sim signoff/detector.toml $* --corner $(CORNER) --samples 0
+
+logic:
+	bash benches/logic.sh
+
+# TESTS
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+test: pytest signoff
+
+clean:
+	rm -rf build
