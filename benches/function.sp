@@ -170,7 +170,7 @@ adac [fire_d ref1_d ref2_d ready pass alarm pf6 pf5 pf4 pf3 pf2 pf1 pf0]
 .control
 save v(ready_a) v(pass_a) v(alarm_a) v(pfa0) v(pfa1) v(pfa2) v(pfa3) v(pfa4) v(pfa5) v(pfa6) i(vsup) v(l1_in) v(l2_in) v(done)
 * The largest step is held apart from the print step, with breakpoints at every bench edge.
-tran 100p 326n 0 20p
+tran 100p 326n 0 100p
 
 * RESULTS
 * Calibration ends at 140 ns, detections at 200, 260 and 320 ns.

@@ -127,7 +127,7 @@ foreach probe -100 -80 -60 -40 -20 0 20 40 60 80 100
   alterparam probe1 = $value1
   alterparam probe2 = $value2
   reset
-  tran 10p 20n 0 STEP
+  tran 100p 18n 0 100p
 
   * Latch outputs and done at the capture time, the end of the run
   let last = length(time) - 1

@@ -1,0 +1,142 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, each hunting one kind
+of failure, and worked through by hand calculation with the kit's Liberty
+tables and mismatch constants. A second reading of the plan added cases
+R1 to R4. We keep each fault that held, its fix and the run that covers it.
+Where a run is not built yet, the case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The chain starved from a fixed current while the line delay follows
+       the driver's own transistors moves the resolution from about 3.8 to
+       9 fF per code over the corners. A calibration at one supply and
+       temperature then misses a probe, or alarms on nothing, at another.
+     - blocker
+     - The race edge of both drivers, the receivers, t0 and every chain
+       element are starved from one mirror of the bench's 10 uA.
+     - sweep (resolution at each corner); drift bench not built yet
+   * - 2
+     - A NAND latch loads its tap more when its edge arrives first, so
+       arrival times shifted from one run to another state miss by several
+       ps around the crossing.
+     - blocker
+     - A tap buffer, identical on both chains, sits between every tap and
+       its latch. The -12 % baseline is run in full to check the shift.
+     - detect (shift error row)
+   * - 3
+     - Latch decision offset was left out of DNL, INL and the margins. At
+       minimum size it reaches several ps against a 11 ps LSB.
+     - major
+     - Tap buffers and latch inputs sized for an offset near 0.7 ps. Each
+       sample bisects a 64-latch array of the same cells for its offsets.
+     - detect (dnl, inl, margins, latch offset row)
+   * - 4
+     - About 140 starved transitions lie on the two paths to a mid-chain
+       latch, so the jitter is 2 to 3 ps, not 1 ps, and a threshold of two
+       codes leaves too little quiet margin at the fast corner.
+     - major
+     - T = max(3, floor(shift/2)). Jitter is estimated from .noise on single
+       elements held at their trip point, divided by the slew and scaled by
+       the square root of the transition count.
+     - detect (alarm_40ff, quiet_12pct)
+   * - 5
+     - Nothing tied the controller's slot to the bench edge. A slot one cycle
+       late reads cleared latches, one cycle early reads an unsettled chain.
+     - major
+     - A slot counter free-running from reset, requests held to the slot
+       boundary, and the gated edge sampled by the controller, so a slipped
+       slot alarms.
+     - logic bench (slipped and mid-slot requests), function
+   * - 6
+     - A probe landed before power-up is calibrated in, and every detection
+       then passes.
+     - major
+     - A baseline stored at production test, compared with each fresh
+       baseline (stored_b, stored_valid).
+     - not built yet (pending)
+   * - 7
+     - One forced q wire hides a probe from the first-one encoder.
+     - major
+     - The count of ones is compared with the first one, and ``done`` from
+       the chain's far end catches undecided latches.
+     - logic bench (forced ones, bubbles, all zeros, all ones)
+   * - 8
+     - The function deck with 40 ns slots at a fixed 10 ps step runs past
+       the 30 minute limit of one run.
+     - major
+     - Start from the operating point, 30 ns slots, a largest step held
+       apart from the print step. Circuit faults aim at the short chain
+       bench.
+     - function bench minutes, CI wall time in the README
+   * - 9
+     - The range budget used 32 codes and 88 fF. With 31 usable codes and
+       the cap-high reference, a +12 % sample at 4 fF per code overflows.
+     - major
+     - Budget against 100 fF, 31 codes and the cap-high reference, with the
+       resolution held near 5 to 6 fF per code.
+     - sweep (range rows), detect (quiet_12pct)
+   * - 10
+     - The locked rows sit in a configuration of kind models, so resolution,
+       DNL and INL would pass on the schematic after the chain is drawn.
+     - major
+     - The drawn chain gets its layout key and a configuration of kind
+       analog.
+     - not built yet (pending)
+   * - 11
+     - A plain NMOS cascode leaves the vbp branch in triode at the slow,
+       cold corner with 1.62 V.
+     - minor
+     - Wide-swing cascode with its cascode gates from separate diodes.
+     - bias bench (headroom row at every corner)
+   * - R1
+     - With a stored baseline and 12 % imbalance, a centre drift of two
+       codes and a resolution 15 % finer after a supply change put the
+       fresh baseline exactly T away from the stored one, so an unprobed
+       chip alarms for good.
+     - major
+     - The stored-baseline comparison gets its own tolerance, above the
+       baseline drift over supply, temperature and mismatch and below a
+       40 fF probe's shift, with a drift row that sets stored_valid.
+     - not built yet (pending)
+   * - R2
+     - DNL and INL on the drawn chain would take latch offsets from a
+       schematic array, so alternating row orientations that shift
+       decisions by 4 ps would pass.
+     - major
+     - Offsets are to be measured on the extracted tap buffers and latches
+       with their in-array wiring, and some code transitions confirmed at
+       the extracted chain's q outputs.
+     - not built yet (pending, with the drawn chain)
+   * - R3
+     - ``ready`` was undefined, so a host could take the previous pass as
+       the result of a new detection.
+     - major
+     - Accepting a request clears ``ready`` and ``pass`` on the same clock
+       edge, and both stay low until that request's result is valid.
+     - logic bench (handshake checks)
+   * - R4
+     - Reset released exactly on the clock edge that opens slot 0 leaves
+       the slot phase to clock-tree skew, one cycle wrong.
+     - major
+     - The benches release ``rst_n`` half a cycle before that edge, and the
+       controller document tells integrators to do the same. Recovery and
+       removal are to be part of the flow's slack.
+     - function bench timing; flow not built yet (pending)
+   * - R5
+     - Setting ``fire`` a cycle ahead of the slot means it changes at the
+       previous slot's capture edge, 1 ns before the bench edge falls, and
+       a glitch reaches the lines.
+     - major
+     - ``fire`` and the reference enables change only on the slot's opening
+       edge, 2 ns before the bench edge.
+     - logic bench, function
