@@ -113,7 +113,7 @@ let found = 0
 while k <= 64
   let level = v(q{$&k})[length(time)-1]
   if found = 0
-    if level > half
+    if level gt half
       let code = k - 1
       let found = 1
     end

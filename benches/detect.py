@@ -457,16 +457,17 @@ def noise_deck(bench):
              "* BIAS", *bias_cards(), "xbias ibias vbn vbp vdd 0 bias_mirror",
              "* Ideal copies of vbn and vbp keep the mirror's noise, common to every element, out of the result.",
              "vbnq vbnq 0 0", "vbpq vbpq 0 0", "",
-             "* FAST ELEMENT", "vin_fast in_fast 0 0", "xfast in_fast out_fast vbnq vbpq vdd 0 fast_element",
+             "* FAST ELEMENT", "vin_fast in_fast 0 0 ac 1", "xfast in_fast out_fast vbnq vbpq vdd 0 fast_element",
              "xfast_next out_fast next_fast vbnq vbpq vdd 0 fast_element", "xfast_tap out_fast tap_fast vdd 0 tap_buffer", "",
-             "* SLOW ELEMENT", "vin_slow in_slow 0 0", "xslow in_slow out_slow vbnq vbpq vdd 0 slow_element",
+             "* SLOW ELEMENT", "vin_slow in_slow 0 0 ac 1", "xslow in_slow out_slow vbnq vbpq vdd 0 slow_element",
              "xslow_next out_slow next_slow vbnq vbpq vdd 0 slow_element", "xslow_tap out_slow tap_slow vdd 0 tap_buffer", "",
-             "* RECEIVER", "vin_rx l2_out 0 0", *line_sections(2),
+             "* RECEIVER", "vin_rx l2_out 0 0 ac 1", *line_sections(2),
              "xrx l2_in out_rx vbnq vbpq vdd 0 fast_element", "xrx_next out_rx next_rx vbnq vbpq vdd 0 slow_element", ""]
-    control = [".control", "op", "let bias_n = v(vbn)", "let bias_p = v(vbp)",
+    # The element sits at its trip point with a gain in the hundreds, so the operating point needs more iterations.
+    control = [".options itl1=1000 itl2=1000", ".control", "op", "let bias_n = v(vbn)", "let bias_p = v(vbp)",
                'set bias_n = "$&bias_n"', 'set bias_p = "$&bias_p"', "alter vbnq dc=$bias_n", "alter vbpq dc=$bias_p"]
     low, high = NOISE_BAND_HZ
-    for index, name in enumerate(NOISE_PARTS):
+    for name in NOISE_PARTS:
         source, output = f"vin_{name}", f"v(out_{name})"
         control += [
             f"dc {source} 0 {vdd:g} 2m",
@@ -483,7 +484,7 @@ def noise_deck(bench):
             f"let out_op = {output}",
             "print out_op",
             f"noise {output} {source} dec 40 {low:g} {high:g}",
-            f"setplot noise{2 * index + 1}",
+            "setplot previous",
             f"wrdata noise_{name}.txt onoise_spectrum",
             "echo state end",
             f"alter {source} dc=0",

@@ -185,7 +185,7 @@ meas tran cal_pf3 find v(pfa3) at=145n
 meas tran cal_pf4 find v(pfa4) at=145n
 meas tran cal_pf5 find v(pfa5) at=145n
 meas tran cal_pf6 find v(pfa6) at=145n
-let cal_code = 1*(cal_pf0 > half) + 2*(cal_pf1 > half) + 4*(cal_pf2 > half) + 8*(cal_pf3 > half) + 16*(cal_pf4 > half) + 32*(cal_pf5 > half) + 64*(cal_pf6 > half)
+let cal_code = 1*(cal_pf0 gt half) + 2*(cal_pf1 gt half) + 4*(cal_pf2 gt half) + 8*(cal_pf3 gt half) + 16*(cal_pf4 gt half) + 32*(cal_pf5 gt half) + 64*(cal_pf6 gt half)
 echo "cal_code = $&cal_code"
 meas tran clear_alarm find v(alarm_a) at=205n
 meas tran clear_pass find v(pass_a) at=205n
@@ -197,7 +197,7 @@ meas tran clear_pf3 find v(pfa3) at=205n
 meas tran clear_pf4 find v(pfa4) at=205n
 meas tran clear_pf5 find v(pfa5) at=205n
 meas tran clear_pf6 find v(pfa6) at=205n
-let clear_code = 1*(clear_pf0 > half) + 2*(clear_pf1 > half) + 4*(clear_pf2 > half) + 8*(clear_pf3 > half) + 16*(clear_pf4 > half) + 32*(clear_pf5 > half) + 64*(clear_pf6 > half)
+let clear_code = 1*(clear_pf0 gt half) + 2*(clear_pf1 gt half) + 4*(clear_pf2 gt half) + 8*(clear_pf3 gt half) + 16*(clear_pf4 gt half) + 32*(clear_pf5 gt half) + 64*(clear_pf6 gt half)
 echo "clear_code = $&clear_code"
 meas tran left_alarm find v(alarm_a) at=265n
 meas tran left_pass find v(pass_a) at=265n
@@ -209,7 +209,7 @@ meas tran left_pf3 find v(pfa3) at=265n
 meas tran left_pf4 find v(pfa4) at=265n
 meas tran left_pf5 find v(pfa5) at=265n
 meas tran left_pf6 find v(pfa6) at=265n
-let left_code = 1*(left_pf0 > half) + 2*(left_pf1 > half) + 4*(left_pf2 > half) + 8*(left_pf3 > half) + 16*(left_pf4 > half) + 32*(left_pf5 > half) + 64*(left_pf6 > half)
+let left_code = 1*(left_pf0 gt half) + 2*(left_pf1 gt half) + 4*(left_pf2 gt half) + 8*(left_pf3 gt half) + 16*(left_pf4 gt half) + 32*(left_pf5 gt half) + 64*(left_pf6 gt half)
 echo "left_code = $&left_code"
 meas tran right_alarm find v(alarm_a) at=325n
 meas tran right_pass find v(pass_a) at=325n
@@ -221,12 +221,12 @@ meas tran right_pf3 find v(pfa3) at=325n
 meas tran right_pf4 find v(pfa4) at=325n
 meas tran right_pf5 find v(pfa5) at=325n
 meas tran right_pf6 find v(pfa6) at=325n
-let right_code = 1*(right_pf0 > half) + 2*(right_pf1 > half) + 4*(right_pf2 > half) + 8*(right_pf3 > half) + 16*(right_pf4 > half) + 32*(right_pf5 > half) + 64*(right_pf6 > half)
+let right_code = 1*(right_pf0 gt half) + 2*(right_pf1 gt half) + 4*(right_pf2 gt half) + 8*(right_pf3 gt half) + 16*(right_pf4 gt half) + 32*(right_pf5 gt half) + 64*(right_pf6 gt half)
 echo "right_code = $&right_code"
-let right_clear = (clear_alarm < half) * (clear_pass > half) * (clear_ready > half)
-let right_left = (left_alarm > half) * (left_pass < half) * (left_ready > half)
-let right_right = (right_alarm > half) * (right_pass < half) * (right_ready > half)
-let calibrated = (cal_pass > half) * (cal_alarm < half)
+let right_clear = (clear_alarm lt half) * (clear_pass gt half) * (clear_ready gt half)
+let right_left = (left_alarm gt half) * (left_pass lt half) * (left_ready gt half)
+let right_right = (right_alarm gt half) * (right_pass lt half) * (right_ready gt half)
+let calibrated = (cal_pass gt half) * (cal_alarm lt half)
 let right_decisions = right_clear + right_left + right_right
 echo "calibrated = $&calibrated"
 echo "right_decisions = $&right_decisions"

@@ -120,10 +120,10 @@ xbseen gated 0 0 vdl vdl seend sky130_fd_sc_hd__buf_1
 save v(done) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(q32) v(q33) v(q34) v(q35) v(q36) v(q37) v(q38) v(q39) v(q40) v(q41) v(q42) v(q43) v(q44) v(q45) v(q46) v(q47) v(q48) v(q49) v(q50) v(q51) v(q52) v(q53) v(q54) v(q55) v(q56) v(q57) v(q58) v(q59) v(q60) v(q61) v(q62) v(q63) v(q64)
 let half = supply/2
 foreach probe -100 -80 -60 -40 -20 0 20 40 60 80 100
-  let on_l1 = $probe*1e-15*($probe > 0)
-  let on_l2 = -$probe*1e-15*($probe < 0)
-  set value1 = "$&on_l1"
-  set value2 = "$&on_l2"
+  let on_l1 = $probe*1e-15*($probe gt 0)
+  let on_l2 = -$probe*1e-15*($probe lt 0)
+  set value1 = $&on_l1
+  set value2 = $&on_l2
   alterparam probe1 = $value1
   alterparam probe2 = $value2
   reset
@@ -134,11 +134,11 @@ foreach probe -100 -80 -60 -40 -20 0 20 40 60 80 100
   let bits = vector(64)
   let k = 1
   while k <= 64
-    let bits[k-1] = v(q{$&k})[last] > half
+    let bits[k-1] = v(q{$&k})[last] gt half
     let k = k + 1
   end
-  let finished = v(done)[last] > half
-  echo "sweep_point $probe $&finished $&bits"
+  let finished = v(done)[last] gt half
+  echo sweep_point $probe $&finished $&bits
   destroy tran1
 end
 .endc
