@@ -32,13 +32,14 @@ CHECKED = "m12_base"  # full run that checks the shift
 SAME_INPUTS_PS = 0.05  # largest difference of one state's chain inputs between two decks
 
 # LATCH OFFSETS
-LATCH_EDGE_AT = 0.2e-9
-LATCH_CAPTURE_AFTER = 1.3e-9
+LATCH_EDGE_AT = 0.1e-9
+LATCH_CAPTURE_AFTER = 0.8e-9
 LATCH_RANGE_PS = 12.0  # source skew bracket, covers the driver elements' own mismatch
 LATCH_STEPS = 6  # with the two end checks, eight transients
 
 # JITTER
-NOISE_BAND_HZ = (1e6, 100e9)
+NOISE_BAND_HZ = (1e9, 100e9)  # see element_jitter
+WIDE_BAND_HZ = (1e6, 100e9)
 SLOPE_STAGES = (8, 16, 24, 32, 40, 48, 56)
 NOISE_PARTS = ("fast", "slow", "rx")
 
@@ -170,11 +171,11 @@ def need(values, names, where):
     return [values[name] for name in names]
 
 
-def run_decks(bench, decks):
-    """Run {name: deck text} with ngspice -b, PARALLEL at a time, and return {name: log text}."""
+def run_decks(bench, decks, parallel=PARALLEL):
+    """Run {name: deck text} with ngspice -b, a few at a time, and return {name: log text}."""
     folder, pending, running, logs = bench["dir"], list(decks.items()), {}, {}
     while pending or running:
-        while pending and len(running) < PARALLEL:
+        while pending and len(running) < parallel:
             name, text = pending.pop(0)
             (folder / f"{name}.sp").write_text(text)
             stream = open(folder / f"{name}.log", "w")
@@ -317,7 +318,8 @@ def detector_deck(bench, full, short):
     """One state to capture time, then short states up to both chain inputs, all on one parsed circuit."""
     vdd, step = bench["vdd"], seconds(LARGEST_STEP)
     half = f"{vdd / 2:g}"
-    stop = EDGE_AT + CAPTURE_AFTER
+    capture = EDGE_AT + CAPTURE_AFTER
+    stop = capture + 10e-12
     rising = {"fin": "xdut.fin_l1", "sin": "xdut.fin_l2"}
     rising |= {f"{side}{stage}": chain_node(side, stage) for side in "fs" for stage in range(STAGES + 1)}
     sloped = {f"{side}{stage}": chain_node(side, stage) for side in "fs" for stage in SLOPE_STAGES}
@@ -328,7 +330,7 @@ def detector_deck(bench, full, short):
     control += [f"echo state {full}", *alter_cards(full, vdd), f"tran 1p {seconds(stop)} 0 {step}"]
     control += [f"meas tran {name} when v({node})={half} rise=1" for name, node in rising.items()]
     control += [f"meas tran slope_{name} deriv v({node}) when v({node})={half} rise=1" for name, node in sloped.items()]
-    control += [f"meas tran q{stage} find v(q{stage}) at={seconds(stop)}" for stage in range(1, STAGES + 1)]
+    control += [f"meas tran q{stage} find v(q{stage}) at={seconds(capture)}" for stage in range(1, STAGES + 1)]
     control += [f"let short_stop = max(fin, sin) + {seconds(SHORT_MARGIN)}", 'set short_stop = "$&short_stop"', "destroy all"]
     for name in short:
         control += [f"echo state {name}", *alter_cards(name, vdd), f"tran 1p $short_stop 0 {step}"]
@@ -408,13 +410,14 @@ def latch_deck(bench):
 
 def latch_commands(skew_ps, vdd):
     """Commands for one transient with the slow edge of latch k late by skew_ps[k]."""
-    half, stop = f"{vdd / 2:g}", seconds(LATCH_EDGE_AT + LATCH_CAPTURE_AFTER)
+    half, capture = f"{vdd / 2:g}", seconds(LATCH_EDGE_AT + LATCH_CAPTURE_AFTER)
+    stop = seconds(LATCH_EDGE_AT + LATCH_CAPTURE_AFTER + 10e-12)
     lines = [f"alter vslow{stage} pulse = [ 0 {vdd:g} {seconds(LATCH_EDGE_AT + skew * 1e-12)} 50p 50p 5n 10n ]"
              for stage, skew in enumerate(skew_ps, start=1)]
     lines += ["echo state latch", f"tran 1p {stop} 0 {seconds(LARGEST_STEP)}"]
     for stage in range(1, STAGES + 1):
         lines += [f"meas tran f{stage} when v(f{stage})={half} rise=1", f"meas tran s{stage} when v(s{stage})={half} rise=1",
-                  f"meas tran q{stage} find v(ql{stage}) at={stop}"]
+                  f"meas tran q{stage} find v(ql{stage}) at={capture}"]
     return lines + ["echo state end", "destroy all"]
 
 
@@ -429,65 +432,312 @@ def latch_record(text, skew_ps, vdd):
 
 def latch_offsets(session, vdd):
     """Tap node skew (slow minus fast, ps) at which each latch turns to fast first."""
-    drivers = []
+    decisions, tap_skews = [], []
 
     def decide(skew_ps):
         decided, tap_skew = latch_record(session.command(latch_commands(skew_ps, vdd)), skew_ps, vdd)
-        drivers.append(tap_skew - skew_ps)
+        decisions.append(decided)
+        tap_skews.append(tap_skew)
         return decided
 
-    source = bisect.bisect_many(decide, np.full(STAGES, -LATCH_RANGE_PS), np.full(STAGES, LATCH_RANGE_PS), LATCH_STEPS)
-    return driver_corrected(source, np.array(drivers))
+    bisect.bisect_many(decide, np.full(STAGES, -LATCH_RANGE_PS), np.full(STAGES, LATCH_RANGE_PS), LATCH_STEPS)
+    return tap_offsets(np.array(decisions), np.array(tap_skews))
 
 
-def driver_corrected(source_ps, drivers_ps):
-    """Offsets at the tap nodes: the source skews plus the driver elements' own skew, which must hold still."""
-    spread = float(np.max(np.ptp(drivers_ps, axis=0)))
-    if spread > 0.1:
-        raise BenchError(f"the driver elements' skew moved by {spread:.3g} ps between transients")
-    return source_ps + drivers_ps.mean(axis=0), spread
+def tap_offsets(decisions, tap_skews):
+    """Midpoint between the largest tap skew read as slow first and the smallest read as fast first.
+
+    The search steps the sources, and the driver elements add their own skew, which moves by up to
+    about a picosecond with the other edges through the shared bias. So the offset is placed
+    from the tap node times that each transient measured.
+    """
+    decisions = np.asarray(decisions, dtype=bool)
+    tap_skews = np.asarray(tap_skews, dtype=float)
+    if decisions.shape != tap_skews.shape or decisions.ndim != 2 or decisions.shape[1] != STAGES:
+        raise BenchError(f"expected transients by {STAGES} latches, got {decisions.shape} and {tap_skews.shape}")
+    slow_first = np.where(decisions, -np.inf, tap_skews).max(axis=0)
+    fast_first = np.where(decisions, tap_skews, np.inf).min(axis=0)
+    if not np.all(np.isfinite(slow_first) & np.isfinite(fast_first)):
+        raise BenchError("a latch never decided both ways")
+    if np.any(slow_first >= fast_first):
+        latches = (np.flatnonzero(slow_first >= fast_first) + 1).tolist()
+        raise BenchError(f"latches {latches} decided against the order of their tap skews")
+    return (slow_first + fast_first) / 2, float(np.max(fast_first - slow_first))
 
 
 # NOISE
 
-def noise_deck(bench):
-    """A fast element, a slow element and the L2 receiver, each with its chain load, on noiseless bias."""
+NOISE_CIRCUITS = {
+    "fast": ["vin in 0 0 ac 1", "xdut in out vbnq vbpq vdd 0 fast_element",
+             "xnext out next vbnq vbpq vdd 0 fast_element", "xtap out tap vdd 0 tap_buffer"],
+    "slow": ["vin in 0 0 ac 1", "xdut in out vbnq vbpq vdd 0 slow_element",
+             "xnext out next vbnq vbpq vdd 0 slow_element", "xtap out tap vdd 0 tap_buffer"],
+    "rx": ["vin l2_out 0 0 ac 1", *line_sections(2), "xdut l2_in out vbnq vbpq vdd 0 fast_element",
+           "xnext out next vbnq vbpq vdd 0 slow_element"],
+}
+
+
+def noise_deck(bench, part):
+    """One element with its chain load at its trip point. The L2 receiver (rx) sees the line."""
     vdd, half = bench["vdd"], f"{bench['vdd'] / 2:g}"
-    cards = ["pukeko-watch detect: element noise at the trip point", includes(bench, "sparse"), "",
+    low, high = NOISE_BAND_HZ
+    cards = [f"pukeko-watch detect: {part} element noise at the trip point", includes(bench, "sparse"), "",
              "* BIAS", *bias_cards(), "xbias ibias vbn vbp vdd 0 bias_mirror",
              "* Ideal copies of vbn and vbp keep the mirror's noise, common to every element, out of the result.",
-             "vbnq vbnq 0 0", "vbpq vbpq 0 0", "",
-             "* FAST ELEMENT", "vin_fast in_fast 0 0 ac 1", "xfast in_fast out_fast vbnq vbpq vdd 0 fast_element",
-             "xfast_next out_fast next_fast vbnq vbpq vdd 0 fast_element", "xfast_tap out_fast tap_fast vdd 0 tap_buffer", "",
-             "* SLOW ELEMENT", "vin_slow in_slow 0 0 ac 1", "xslow in_slow out_slow vbnq vbpq vdd 0 slow_element",
-             "xslow_next out_slow next_slow vbnq vbpq vdd 0 slow_element", "xslow_tap out_slow tap_slow vdd 0 tap_buffer", "",
-             "* RECEIVER", "vin_rx l2_out 0 0 ac 1", *line_sections(2),
-             "xrx l2_in out_rx vbnq vbpq vdd 0 fast_element", "xrx_next out_rx next_rx vbnq vbpq vdd 0 slow_element", ""]
-    # The element sits at its trip point with a gain in the hundreds, so the operating point needs more iterations.
-    control = [".options itl1=1000 itl2=1000", ".control", "op", "let bias_n = v(vbn)", "let bias_p = v(vbp)",
-               'set bias_n = "$&bias_n"', 'set bias_p = "$&bias_p"', "alter vbnq dc=$bias_n", "alter vbpq dc=$bias_p"]
-    low, high = NOISE_BAND_HZ
-    for name in NOISE_PARTS:
-        source, output = f"vin_{name}", f"v(out_{name})"
-        control += [
-            f"dc {source} 0 {vdd:g} 2m",
-            f"meas dc coarse_{name} when {output}={half} rise=1",
-            f"let from = coarse_{name} - 4m", f"let to = coarse_{name} + 4m",
-            'set from = "$&from"', 'set to = "$&to"',
-            f"dc {source} $from $to 10u",
-            f"meas dc trip_{name} when {output}={half} rise=1",
-            f'set trip = "$&trip_{name}"',
-            f"alter {source} dc=$trip",
-            "op",
-            f"echo state {name}",
-            f"echo trip_{name} = $trip",
-            f"let out_op = {output}",
-            "print out_op",
-            f"noise {output} {source} dec 40 {low:g} {high:g}",
-            "setplot previous",
-            f"wrdata noise_{name}.txt onoise_spectrum",
-            "echo state end",
-            f"alter {source} dc=0",
-        ]
-    control.append(".endc")
+             "vbnq vbnq 0 0", "vbpq vbpq 0 0", "", f"* {part.upper()} ELEMENT AND LOAD", *NOISE_CIRCUITS[part], ""]
+
+    # Every DC point here converges only through gmin stepping, so the sweeps are kept short.
+    # At the trip point the gain is in the hundreds, and the operating point needs more iterations.
+    control = [
+        ".options itl1=1000",
+        ".control",
+        "op",
+        "let bias_n = v(vbn)", "let bias_p = v(vbp)", 'set bias_n = "$&bias_n"', 'set bias_p = "$&bias_p"',
+        "alter vbnq dc=$bias_n", "alter vbpq dc=$bias_p",
+        f"dc vin {0.25 * vdd:g} {0.75 * vdd:g} 10m",
+        f"meas dc coarse when v(out)={half} rise=1",
+        "let from = coarse - 10m", "let to = coarse + 10m", 'set from = "$&from"', 'set to = "$&to"',
+        "dc vin $from $to 0.2m",
+        f"meas dc trip when v(out)={half} rise=1",
+        'set trip = "$&trip"',
+        "alter vin dc=$trip",
+        "op",
+        "let out_op = v(out)",
+        f"echo state {part}",
+        "echo trip = $trip",
+        "print out_op",
+        f"noise v(out) vin dec 40 {min(low, WIDE_BAND_HZ[0]):g} {max(high, WIDE_BAND_HZ[1]):g}",
+        "setplot previous",
+        f"wrdata noise_{part}.txt onoise_spectrum",
+        "echo state end",
+        ".endc",
+    ]
     return "\n".join([*cards, *control, ".end", ""])
+
+
+# ANALYSIS
+
+def band_rms(frequency, density, band):
+    low, high = band
+    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    if np.count_nonzero(inside) < 10:
+        raise BenchError(f"only {np.count_nonzero(inside)} noise points between {low:g} and {high:g} Hz")
+    return jitter.rms_from_density(frequency[inside], density[inside])
+
+
+def read_noise(path):
+    frequency, density = waves.read_wrdata(path, ["onoise_spectrum"])["onoise_spectrum"]
+    if not np.all(density > 0):
+        raise BenchError(f"{path.name}: the noise density is zero or negative somewhere")
+    return frequency, density
+
+
+def element_sigmas(noise, slopes, band):
+    """Edge jitter (ps) of one fast element, one slow element and one receiver.
+
+    Below about 1 GHz the density at the trip point is the element's DC gain, which an edge that
+    passes in about 50 ps never sees, so the band for jitter_ps starts there.
+    """
+    found = {}
+    for part in NOISE_PARTS:
+        rms = band_rms(*noise[part], band)
+        found[part] = jitter.element_jitter(rms, slopes[part]) * 1e12
+    return found
+
+
+def path_jitter(sigmas, stage):
+    """Per-edge jitter (ps) of the two paths to latch `stage`, so that in_sigma's sqrt(2) makes the skew's."""
+    # Each path has its line driver and receiver, both taken at the receiver's figure. The fast path
+    # also has the four elements of the initial delay. Both have the dummy stage and stages 1..stage.
+    ends = 2 * sigmas["rx"] ** 2
+    fast = ends + (4 + stage + 1) * sigmas["fast"] ** 2
+    slow = ends + (stage + 1) * sigmas["slow"] ** 2
+    return math.sqrt((fast + slow) / 2)
+
+
+def chain_times(record):
+    """Fast and slow stage times f0..f64 and s0..s64 in ps, and the chain inputs."""
+    fast = np.array([record[f"f{stage}"] for stage in range(STAGES + 1)]) * 1e12
+    slow = np.array([record[f"s{stage}"] for stage in range(STAGES + 1)]) * 1e12
+    return fast, slow, record["fin"] * 1e12, record["sin"] * 1e12
+
+
+def stage_lsbs(fast, slow):
+    """LSB of stages 1..64: the slow element's delay less the fast one's."""
+    if fast.shape != (STAGES + 1,) or slow.shape != (STAGES + 1,):
+        raise BenchError(f"expected {STAGES + 1} stage times per chain")
+    if np.any(np.diff(fast) <= 0) or np.any(np.diff(slow) <= 0):
+        raise BenchError("stage times do not rise along the chain")
+    return np.diff(slow) - np.diff(fast)
+
+
+def shifted_skew(reference, inputs):
+    """Skew F0 - S0 (ps) of a state whose chain inputs arrive at inputs = (fin, sin) in ps."""
+    fast, slow, fin, sin = reference
+    return (fast[0] + inputs[0] - fin) - (slow[0] + inputs[1] - sin)
+
+
+def shift_error(reference, checked, crossing):
+    """Largest error (ps) of the shifted prediction of S_k - F_k at the latches around the crossing."""
+    fast, slow, fin, sin = reference
+    fast_c, slow_c, fin_c, sin_c = checked
+    predicted = (slow - fast) + (sin_c - sin) - (fin_c - fin)
+    error = np.abs(predicted - (slow_c - fast_c))
+    first, last = max(1, crossing - 2), min(STAGES, crossing + 3)
+    return float(np.max(error[first:last + 1]))
+
+
+def latched_code(record, vdd):
+    volts = [record[f"q{stage}"] for stage in range(1, STAGES + 1)]
+    return codes.first_one(codes.bits_from_volts(volts, vdd))
+
+
+def calibrate(levels, skews):
+    """Codes b, c1, c2, thresholds and margins (ps) of each imbalance."""
+    found = {}
+    for imbalance in IMBALANCE_FF:
+        code = {change: linearity.code_of(levels, skews[f"{imbalance}_{change}"]) for change in CHANGES}
+        limits = margins.thresholds(code["base"], code["ref1"], code["ref2"])
+        found[imbalance] = {
+            "b": code["base"], "c1": code["ref1"], "c2": code["ref2"],
+            "probe1": code["probe1"], "probe2": code["probe2"], "thresholds": limits,
+            "alarm_l1": margins.alarm_margin(levels, skews[f"{imbalance}_probe1"], code["base"], limits.t1, limits.t2, "L1"),
+            "alarm_l2": margins.alarm_margin(levels, skews[f"{imbalance}_probe2"], code["base"], limits.t1, limits.t2, "L2"),
+            "quiet": margins.quiet_margin(levels, skews[f"{imbalance}_base"], code["base"], limits.t1, limits.t2),
+        }
+    return found
+
+
+def deciding_stage(calibration):
+    """The farthest latch that any margin is taken at: the L1 alarm's at the largest baseline."""
+    return max(min(entry["b"] + entry["thresholds"].t1, STAGES) for entry in calibration.values())
+
+
+def margins_in_sigma(calibration, jitter_ps):
+    """Smallest alarm and quiet margins in sigma. A calibration that is not valid fails both, and says why."""
+    alarm, quiet, notes = [], [], []
+    for imbalance, entry in calibration.items():
+        alarm_sigma = min(margins.in_sigma(entry[key], jitter_ps) for key in ("alarm_l1", "alarm_l2"))
+        quiet_sigma = margins.in_sigma(entry["quiet"], jitter_ps)
+        if not entry["thresholds"].valid:
+            notes.append(f"# calibration at {imbalance} is not valid (b {entry['b']}, c1 {entry['c1']}, c2 {entry['c2']}), "
+                         "so both margins fail")
+            alarm_sigma, quiet_sigma = min(alarm_sigma, -1.0), min(quiet_sigma, -1.0)
+        alarm.append(alarm_sigma)
+        quiet.append(quiet_sigma)
+    return min(alarm), min(quiet), notes
+
+
+# MAIN
+
+def run_latches(bench, result):
+    try:
+        session = Session(bench["dir"], "detect_latches", latch_deck(bench))
+        result["offsets"] = latch_offsets(session, bench["vdd"])
+        session.close()
+    except Exception as error:  # handed to the main thread, which reports it
+        result["error"] = error
+
+
+def simulate(bench):
+    import threading
+
+    logs = run_decks(bench, detector_decks(bench))
+
+    # The latch search keeps one ngspice busy while the noise decks share the other core.
+    latches = {}
+    worker = threading.Thread(target=run_latches, args=(bench, latches))
+    started = time.monotonic()
+    worker.start()
+    try:
+        logs |= run_decks(bench, {f"detect_noise_{part}": noise_deck(bench, part) for part in NOISE_PARTS}, parallel=1)
+    finally:
+        worker.join()
+    if "error" in latches:
+        raise latches["error"]
+    print(f"# detect_latches ran in {time.monotonic() - started:.0f} s", flush=True)
+    return logs, latches["offsets"]
+
+
+def main():
+    bench = settings(os.environ)
+    header = bench["header"].read_text()
+    kit = Path(os.environ.get("PDK_ROOT", "/nonexistent"), KIT_LIBRARY)
+    if not kit.exists():
+        raise BenchError(f"{kit} does not exist")
+    (bench["dir"] / "kit_cells.spice").write_text(kit_subcircuits(kit.read_text(), KIT_CELLS))
+    print(f"# transients: options '{header_options(header) or 'none'}' from the header, "
+          f"largest step {LARGEST_STEP * 1e12:g} ps, KLU")
+
+    logs, (offsets, bracket) = simulate(bench)
+    for name, log in logs.items():
+        if kept := redefinitions(log):
+            print(f"# {name}: the netlist's own {', '.join(sorted(kept))} kept over the project's copies")
+
+    # STAGE TIMES AND SHIFTED SKEWS
+    full, inputs, repeat_drift = read_detector(logs)
+    reference = chain_times(full[REFERENCE])
+    checked = chain_times(full[CHECKED])
+    skews = {name: shifted_skew(reference, [time_s * 1e12 for time_s in pair]) for name, pair in inputs.items()}
+    levels = linearity.transitions(stage_lsbs(*reference[:2]), offsets)
+    chain = linearity.dnl_inl(levels)
+
+    # SHIFT CHECK
+    latched = {name: latched_code(full[name], bench["vdd"]) for name in full}
+    predicted = {name: linearity.code_of(levels, skews[name]) for name in full}
+    shift_ps = shift_error(reference, checked, latched[CHECKED])
+    for name in full:
+        if predicted[name] != latched[name]:
+            print(f"# {name}: latched code {latched[name]}, predicted {predicted[name]}")
+
+    # JITTER
+    # jitter_ps is an estimate from .noise at each element's trip point, since ngspice has no periodic noise analysis.
+    record = full[REFERENCE]
+    slopes = {
+        "fast": float(np.mean([record[f"slope_f{stage}"] for stage in SLOPE_STAGES])),
+        "slow": float(np.mean([record[f"slope_s{stage}"] for stage in SLOPE_STAGES])),
+        "rx": record["slope_rx2"],
+    }
+    noise = {part: read_noise(bench["dir"] / f"noise_{part}.txt") for part in NOISE_PARTS}
+    calibration = calibrate(levels, skews)
+    stage = deciding_stage(calibration)
+    sigmas = element_sigmas(noise, slopes, NOISE_BAND_HZ)
+    jitter_ps = path_jitter(sigmas, stage)
+    wide_ps = path_jitter(element_sigmas(noise, slopes, WIDE_BAND_HZ), stage)
+    alarm_sigma, quiet_sigma, notes = margins_in_sigma(calibration, jitter_ps)
+
+    # FIGURES
+    print(f"# noise band {NOISE_BAND_HZ[0]:g} to {NOISE_BAND_HZ[1]:g} Hz, paths to latch {stage}")
+    print(f"# element jitter (ps): fast {sigmas['fast']:.3f}, slow {sigmas['slow']:.3f}, receiver {sigmas['rx']:.3f}")
+    print(f"# latch offsets bracketed to {bracket:.3f} ps, repeated state within {repeat_drift:.4f} ps")
+    for line in notes:
+        print(line)
+    figures = {
+        "dnl_codes": chain.dnl_max,
+        "inl_codes": chain.inl_max,
+        "alarm_margin_sigma": alarm_sigma,
+        "quiet_margin_sigma": quiet_sigma,
+        "shift_error_ps": shift_ps,
+        "latch_offset_sigma_ps": float(np.std(offsets, ddof=1)),
+        "jitter_ps": jitter_ps,
+        "jitter_wide_band_ps": wide_ps,
+        "lsb_ps": chain.lsb_ps,
+        "missing_codes": len(chain.missing_codes),
+        "alarm_margin_ps": min(min(entry["alarm_l1"], entry["alarm_l2"]) for entry in calibration.values()),
+        "quiet_margin_ps": min(entry["quiet"] for entry in calibration.values()),
+        "latched_code_p12": latched[REFERENCE],
+        "latched_code_m12": latched[CHECKED],
+        "predicted_code_m12": predicted[CHECKED],
+    }
+    for imbalance, entry in calibration.items():
+        figures |= {f"{key}_{imbalance}": entry[key] for key in ("b", "c1", "c2", "probe1", "probe2")}
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, OSError) as error:
+        print(f"detect: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -8,7 +8,7 @@ XNI a in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4
 * STARVED PULL-UP
 * The starve device keeps its source on vdd. A switch between it and vdd
 * drops a few tens of mV, which in moderate inversion cuts the current by half.
-XPS head vbp vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=0.5 nf=36 ad=52.2 as=55.1 pd=34.4 ps=44.4  ; 60 P units, 600 uA sets about 2 ps/fF on the line
+XPS head vbp vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=37.7 pd=22.8 ps=32.8  ; 40 P units, with the kick on vbp about 2 ps/fF on the line
 XPW line_out a head vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=12.9 ps=19.35   ; switch
 
 * RETURN

@@ -11,6 +11,11 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 export ABC_CLOCK_PERIOD_IN_PS = 10000
 
+# Keep adders out of the kit's fa and ha cells, which are slow at the ss
+# corner. On the popcount of q the slow-corner slack after synthesis was
+# -6.6 ns with them and -2.1 ns without.
+export ADDER_MAP_FILE :=
+
 # The CTS stage unsets SDC_FILE before POST_CTS_TCL runs, so the hook
 # reads the constraints through this name.
 export CONTROLLER_SDC = $(FLOW_DIR)/constraint.sdc

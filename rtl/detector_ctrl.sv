@@ -45,7 +45,8 @@ module detector_ctrl (
 
   logic        edge_ok;
   logic        done_capture;
-  logic [64:1] q_capture;
+  logic [6:0]  first_one;       // taken at capture with the spread check,
+  logic        spread_ok;       // so only the compare is left for the opening edge
 
   logic [6:0]  base_code;
   logic        base_ok;
@@ -71,29 +72,34 @@ module detector_ctrl (
   wire opening_edge = (phase == PHASE_LAST);
 
   // CODE DECODE
-  logic [6:0] first_one;
-  logic [6:0] ones;
+  // The count code (64 less the ones) exceeds the first-one code by exactly
+  // the zeros above the first one, so the two differ by more than one when
+  // two such zeros exist. Two prefix ORs find them in log depth, because a
+  // 64-bit popcount does not fit the cycle at the slow corner.
+  function automatic logic [64:1] below_of(input logic [64:1] bits);  // [k] = |bits[k-1:1]
+    logic [64:1] seen;
+    seen = bits << 1;
+    for (int step = 1; step < 64; step = step * 2)
+      seen = seen | (seen << step);
+    return seen;
+  endfunction
+
+  logic [6:0]  first_of_q;
+  logic [64:1] gap;            // a zero above the first one
 
   always_comb begin
-    first_one = 7'd64;
+    first_of_q = 7'd64;
     for (int i = 64; i >= 1; i--)
-      if (q_capture[i]) first_one = 7'(i - 1);
+      if (q[i]) first_of_q = 7'(i - 1);
   end
 
-  always_comb begin
-    ones = 7'd0;
-    for (int i = 1; i <= 64; i++)
-      ones = ones + {6'd0, q_capture[i]};
-  end
+  assign gap = ~q & below_of(q);
 
-  wire [6:0] count_code = 7'd64 - ones;
-
-  wire [6:0] code_spread = (first_one > count_code) ? first_one - count_code
-                                                    : count_code - first_one;
+  wire spread_of_q = ~|(gap & below_of(gap));
 
   wire code_in_range = (first_one >= 7'd1) && (first_one <= 7'd63);
 
-  wire slot_ok = edge_ok && done_capture && (code_spread <= 7'd1) && code_in_range;
+  wire slot_ok = edge_ok && done_capture && spread_ok && code_in_range;
 
   // CALIBRATION RESULT
   wire [6:0] rise = ref1_code - base_code;
@@ -121,13 +127,15 @@ module detector_ctrl (
     if (!rst_n) begin
       edge_ok <= 1'b0;
       done_capture <= 1'b0;
-      q_capture <= '0;
+      first_one <= 7'd64;
+      spread_ok <= 1'b1;
     end else begin
       if (phase == PHASE_FIRST)
         edge_ok <= edge_seen;
       if (phase == PHASE_SECOND) begin
         done_capture <= done;
-        q_capture <= q;
+        first_one <= first_of_q;
+        spread_ok <= spread_of_q;
       end
     end
   end
