@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -14,7 +15,8 @@ sys.path.insert(0, str(ROOT))
 from pukeko import bisect, codes, jitter, linearity, margins, waves  # noqa: E402
 
 STAGES = codes.STAGES
-LARGEST_STEP = 5e-12  # accepted largest time step for the race edges
+LARGEST_STEP = 10e-12
+PRINT_STEP = 1e-12
 PARALLEL = 2  # ngspice processes at once
 
 # DETECTOR TIMES
@@ -73,7 +75,6 @@ def settings(environment):
         raise BenchError(f"SIGNOFF_VDD is not a number: {environment['SIGNOFF_VDD']!r}") from None
     if not bench["vdd"] > 0:
         raise BenchError(f"SIGNOFF_VDD is {bench['vdd']}")
-    bench["seed"] = environment.get("SIGNOFF_SEED", "")
     return bench
 
 
@@ -310,8 +311,8 @@ def chain_node(side, stage):
 def full_names():
     names = ["fin", "sin"] + [f"{side}{stage}" for side in "fs" for stage in range(STAGES + 1)]
     names += [f"q{stage}" for stage in range(1, STAGES + 1)]
-    names += [f"slope_{side}{stage}" for side in "fs" for stage in SLOPE_STAGES] + ["slope_rx1", "slope_rx2"]
-    return names
+    sloped = [f"{side}{stage}" for side in "fs" for stage in SLOPE_STAGES] + ["rx1", "rx2"]
+    return names + [f"{level}_{name}" for name in sloped for level in ("low", "high")]
 
 
 def detector_deck(bench, full, short):
@@ -327,13 +328,14 @@ def detector_deck(bench, full, short):
     saved = [*rising.values(), "xdut.r1", *(f"q{stage}" for stage in range(1, STAGES + 1))]
 
     control = [".control", "save " + " ".join(f"v({node})" for node in saved)]
-    control += [f"echo state {full}", *alter_cards(full, vdd), f"tran 1p {seconds(stop)} 0 {step}"]
+    control += [f"echo state {full}", *alter_cards(full, vdd), f"tran {seconds(PRINT_STEP)} {seconds(stop)} 0 {step}"]
     control += [f"meas tran {name} when v({node})={half} rise=1" for name, node in rising.items()]
-    control += [f"meas tran slope_{name} deriv v({node}) when v({node})={half} rise=1" for name, node in sloped.items()]
+    for name, node in sloped.items():
+        control += [f"meas tran low_{name} when v({node})={0.4 * vdd:g} rise=1", f"meas tran high_{name} when v({node})={0.6 * vdd:g} rise=1"]
     control += [f"meas tran q{stage} find v(q{stage}) at={seconds(capture)}" for stage in range(1, STAGES + 1)]
     control += [f"let short_stop = max(fin, sin) + {seconds(SHORT_MARGIN)}", 'set short_stop = "$&short_stop"', "destroy all"]
     for name in short:
-        control += [f"echo state {name}", *alter_cards(name, vdd), f"tran 1p $short_stop 0 {step}"]
+        control += [f"echo state {name}", *alter_cards(name, vdd), f"tran {seconds(PRINT_STEP)} $short_stop 0 {step}"]
         control += [f"meas tran {name} when v({rising[name]})={half} rise=1" for name in ("fin", "sin")]
         control.append("destroy all")
     control += ["echo state end", ".endc"]
@@ -414,14 +416,14 @@ def latch_commands(skew_ps, vdd):
     stop = seconds(LATCH_EDGE_AT + LATCH_CAPTURE_AFTER + 10e-12)
     lines = [f"alter vslow{stage} pulse = [ 0 {vdd:g} {seconds(LATCH_EDGE_AT + skew * 1e-12)} 50p 50p 5n 10n ]"
              for stage, skew in enumerate(skew_ps, start=1)]
-    lines += ["echo state latch", f"tran 1p {stop} 0 {seconds(LARGEST_STEP)}"]
+    lines += ["echo state latch", f"tran {seconds(PRINT_STEP)} {stop} 0 {seconds(LARGEST_STEP)}"]
     for stage in range(1, STAGES + 1):
         lines += [f"meas tran f{stage} when v(f{stage})={half} rise=1", f"meas tran s{stage} when v(s{stage})={half} rise=1",
                   f"meas tran q{stage} find v(ql{stage}) at={capture}"]
     return lines + ["echo state end", "destroy all"]
 
 
-def latch_record(text, skew_ps, vdd):
+def latch_record(text, vdd):
     """Decisions (fast edge first) and tap node skews in ps of one transient."""
     values = sections(text)["latch"]
     fast = np.array(need(values, [f"f{stage}" for stage in range(1, STAGES + 1)], "latch array"))
@@ -435,7 +437,7 @@ def latch_offsets(session, vdd):
     decisions, tap_skews = [], []
 
     def decide(skew_ps):
-        decided, tap_skew = latch_record(session.command(latch_commands(skew_ps, vdd)), skew_ps, vdd)
+        decided, tap_skew = latch_record(session.command(latch_commands(skew_ps, vdd)), vdd)
         decisions.append(decided)
         tap_skews.append(tap_skew)
         return decided
@@ -525,6 +527,12 @@ def band_rms(frequency, density, band):
     return jitter.rms_from_density(frequency[inside], density[inside])
 
 
+def check_trip(values, part, vdd):
+    trip, output = need(values, ["trip", "out_op"], f"{part} noise")
+    if abs(output - vdd / 2) > 0.02 * vdd:
+        raise BenchError(f"the {part} element sat at {output:.3g} V, not at its trip point, with {trip:.4g} V in")
+
+
 def read_noise(path):
     frequency, density = waves.read_wrdata(path, ["onoise_spectrum"])["onoise_spectrum"]
     if not np.all(density > 0):
@@ -535,8 +543,8 @@ def read_noise(path):
 def element_sigmas(noise, slopes, band):
     """Edge jitter (ps) of one fast element, one slow element and one receiver.
 
-    Below about 1 GHz the density at the trip point is the element's DC gain, which an edge that
-    passes in about 50 ps never sees, so the band for jitter_ps starts there.
+    Below about 1 GHz the density at the trip point carries the element's full DC gain, which an edge
+    passing in about 50 ps never sees, so the band for jitter_ps starts there.
     """
     found = {}
     for part in NOISE_PARTS:
@@ -545,14 +553,42 @@ def element_sigmas(noise, slopes, band):
     return found
 
 
-def path_jitter(sigmas, stage):
+def initial_elements(netlist):
+    """Fast elements in the netlist's initial_delay."""
+    block = re.search(r"(?ims)^\.subckt\s+initial_delay\s.*?^\.ends\b", netlist)
+    if not block:
+        raise BenchError("the netlist has no initial_delay")
+    count = len(re.findall(r"(?im)^x\S*\s[^;$\n]*\sfast_element(?=\s|$)", block[0]))
+    if count == 0:
+        raise BenchError("initial_delay holds no fast_element")
+    return count
+
+
+def path_jitter(sigmas, stage, initial):
     """Per-edge jitter (ps) of the two paths to latch `stage`, so that in_sigma's sqrt(2) makes the skew's."""
-    # Each path has its line driver and receiver, both taken at the receiver's figure. The fast path
-    # also has the four elements of the initial delay. Both have the dummy stage and stages 1..stage.
+    # One element's .noise holds both of its starved inverters, so the paths count elements. Each path
+    # has its line driver and receiver, both taken at the receiver's figure. The fast path also has the
+    # initial delay, and both have the dummy stage and stages 1..stage.
     ends = 2 * sigmas["rx"] ** 2
-    fast = ends + (4 + stage + 1) * sigmas["fast"] ** 2
+    fast = ends + (initial + stage + 1) * sigmas["fast"] ** 2
     slow = ends + (stage + 1) * sigmas["slow"] ** 2
     return math.sqrt((fast + slow) / 2)
+
+
+def edge_slopes(record, vdd):
+    """Rising slope (V/s) between 40 and 60 % of vdd: chain means, and the L2 receiver."""
+
+    def slope(name):
+        rise = record[f"high_{name}"] - record[f"low_{name}"]
+        if not rise > 0:
+            raise BenchError(f"the edge at {name} does not rise from 40 to 60 % of vdd")
+        return 0.2 * vdd / rise
+
+    return {
+        "fast": float(np.mean([slope(f"f{stage}") for stage in SLOPE_STAGES])),
+        "slow": float(np.mean([slope(f"s{stage}") for stage in SLOPE_STAGES])),
+        "rx": slope("rx2"),
+    }
 
 
 def chain_times(record):
@@ -640,8 +676,6 @@ def run_latches(bench, result):
 
 
 def simulate(bench):
-    import threading
-
     logs = run_decks(bench, detector_decks(bench))
 
     # The latch search keeps one ngspice busy while the noise decks share the other core.
@@ -670,9 +704,8 @@ def main():
           f"largest step {LARGEST_STEP * 1e12:g} ps, KLU")
 
     logs, (offsets, bracket) = simulate(bench)
-    for name, log in logs.items():
-        if kept := redefinitions(log):
-            print(f"# {name}: the netlist's own {', '.join(sorted(kept))} kept over the project's copies")
+    kept = set().union(*(redefinitions(log) for log in logs.values()))
+    print(f"# {len(kept)} subcircuits came again from the project's cell files, and ngspice kept the netlist's")
 
     # STAGE TIMES AND SHIFTED SKEWS
     full, inputs, repeat_drift = read_detector(logs)
@@ -692,22 +725,21 @@ def main():
 
     # JITTER
     # jitter_ps is an estimate from .noise at each element's trip point, since ngspice has no periodic noise analysis.
-    record = full[REFERENCE]
-    slopes = {
-        "fast": float(np.mean([record[f"slope_f{stage}"] for stage in SLOPE_STAGES])),
-        "slow": float(np.mean([record[f"slope_s{stage}"] for stage in SLOPE_STAGES])),
-        "rx": record["slope_rx2"],
-    }
+    slopes = edge_slopes(full[REFERENCE], bench["vdd"])
+    for part in NOISE_PARTS:
+        check_trip(sections(logs[f"detect_noise_{part}"]).get(part, {}), part, bench["vdd"])
     noise = {part: read_noise(bench["dir"] / f"noise_{part}.txt") for part in NOISE_PARTS}
     calibration = calibrate(levels, skews)
     stage = deciding_stage(calibration)
     sigmas = element_sigmas(noise, slopes, NOISE_BAND_HZ)
-    jitter_ps = path_jitter(sigmas, stage)
-    wide_ps = path_jitter(element_sigmas(noise, slopes, WIDE_BAND_HZ), stage)
+    initial = initial_elements(bench["netlist"].read_text())
+    jitter_ps = path_jitter(sigmas, stage, initial)
+    wide_ps = path_jitter(element_sigmas(noise, slopes, WIDE_BAND_HZ), stage, initial)
     alarm_sigma, quiet_sigma, notes = margins_in_sigma(calibration, jitter_ps)
 
     # FIGURES
-    print(f"# noise band {NOISE_BAND_HZ[0]:g} to {NOISE_BAND_HZ[1]:g} Hz, paths to latch {stage}")
+    print(f"# noise band {NOISE_BAND_HZ[0]:g} to {NOISE_BAND_HZ[1]:g} Hz, paths to latch {stage}, "
+          f"{initial} elements in the initial delay")
     print(f"# element jitter (ps): fast {sigmas['fast']:.3f}, slow {sigmas['slow']:.3f}, receiver {sigmas['rx']:.3f}")
     print(f"# latch offsets bracketed to {bracket:.3f} ps, repeated state within {repeat_drift:.4f} ps")
     for line in notes:

@@ -135,10 +135,27 @@ def test_element_sigmas():
 
 def test_path_jitter():
     sigmas = {"fast": 0.3, "slow": 0.4, "rx": 1.0}
-    # Latch 10: fast path 2 + 15 elements, slow path 2 + 11.
-    fast = 2 * 1.0 + 15 * 0.09
+    # Latch 10 behind five initial elements: fast path 2 + 16 elements, slow path 2 + 11.
+    fast = 2 * 1.0 + 16 * 0.09
     slow = 2 * 1.0 + 11 * 0.16
-    assert detect.path_jitter(sigmas, 10) == pytest.approx(math.sqrt((fast + slow) / 2))
+    assert detect.path_jitter(sigmas, 10, 5) == pytest.approx(math.sqrt((fast + slow) / 2))
+
+
+def test_initial_elements():
+    netlist = (ROOT / "cells" / "fast_element.spice").read_text() + """
+.subckt initial_delay in out vbn vbp vdd vss
+XE1 in d1 vbn vbp vdd vss fast_element
+XE2 d1 d2 vbn vbp vdd vss fast_element
+XE3 d2 out vbn vbp vdd vss fast_element
+XT1 d1 t1 vdd vss tap_buffer
+.ends initial_delay
+.subckt other in out vbn vbp vdd vss
+XE9 in out vbn vbp vdd vss fast_element
+.ends
+"""
+    assert detect.initial_elements(netlist) == 3
+    with pytest.raises(detect.BenchError, match="no initial_delay"):
+        detect.initial_elements(netlist.replace("initial_delay", "delay"))
 
 
 # CALIBRATION AND MARGINS
@@ -191,3 +208,52 @@ def test_failed_calibration_fails_both_margins():
 def test_deciding_stage_stops_at_the_chain_end():
     table = {"p12": entry(62, 63, 50, 0.0, 0.0, 0.0)}
     assert detect.deciding_stage(table) == 64
+
+
+def test_edge_slopes():
+    record = {}
+    for name in [f"{side}{stage}" for side in "fs" for stage in detect.SLOPE_STAGES] + ["rx1", "rx2"]:
+        record[f"low_{name}"] = 1e-9
+        record[f"high_{name}"] = 1e-9 + (12e-12 if name.startswith("f") else 18e-12)
+    record["high_rx2"] = 1e-9 + 36e-12
+    slopes = detect.edge_slopes(record, 1.8)
+    assert slopes["fast"] == pytest.approx(0.36 / 12e-12)
+    assert slopes["slow"] == pytest.approx(0.36 / 18e-12)
+    assert slopes["rx"] == pytest.approx(0.36 / 36e-12)
+    record["high_s40"] = record["low_s40"]
+    with pytest.raises(detect.BenchError, match="s40 does not rise"):
+        detect.edge_slopes(record, 1.8)
+
+
+# DECKS
+
+def test_netlist_comes_before_the_project_cells():
+    bench = {"header": Path("/run/header.spice"), "netlist": Path("/run/cells.spice"), "dir": Path("/run"), "vdd": 1.8}
+    lines = detect.includes(bench, "klu").splitlines()
+    assert lines[0] == ".include /run/header.spice"
+    assert lines[1] == ".include /run/cells.spice"
+    assert lines[2].endswith("cells/detector.spice")
+    assert lines[-1] == ".options klu=1"
+    assert detect.includes(bench, "sparse").splitlines()[-1] == ".options klu=0"
+
+
+def test_latch_skew_delays_the_slow_edge():
+    skews = np.zeros(64)
+    skews[2] = 5.0
+    skews[3] = -2.5
+    lines = detect.latch_commands(skews, 1.8)
+    assert "alter vslow3 pulse = [ 0 1.8 1.05e-10 50p 50p 5n 10n ]" in lines
+    assert "alter vslow4 pulse = [ 0 1.8 9.75e-11 50p 50p 5n 10n ]" in lines
+    assert "alter vslow1 pulse = [ 0 1.8 1e-10 50p 50p 5n 10n ]" in lines
+    assert "meas tran q64 find v(ql64) at=9e-10" in lines
+
+
+def test_latch_record_reads_decisions_and_skews():
+    text = "state latch\n" + "".join(
+        f"f{stage} = 3.0e-10\ns{stage} = {3.0e-10 + stage * 1e-13:.6e}\nq{stage} = {1.8 if stage % 2 else 0.0}\n"
+        for stage in range(1, 65)) + "state end\n"
+    decided, tap_skew = detect.latch_record(text, 1.8)
+    assert decided[0] and not decided[1]
+    assert tap_skew[9] == pytest.approx(1.0)
+    with pytest.raises(detect.BenchError, match="no value for q64"):
+        detect.latch_record(text.replace("q64 = 0.0\n", ""), 1.8)

@@ -19,10 +19,10 @@ def test_settings_need_every_path(tmp_path):
     header.write_text("* tt\n")
     netlist.write_text("* cells\n")
     environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
-                   "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_VDD": "1.62", "SIGNOFF_SEED": "3"}
+                   "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_VDD": "1.62"}
     bench = detect.settings(environment)
     assert bench["vdd"] == 1.62
-    assert bench["seed"] == "3"
+    assert bench["netlist"] == netlist
 
     with pytest.raises(detect.BenchError, match="SIGNOFF_NETLIST"):
         detect.settings({key: value for key, value in environment.items() if key != "SIGNOFF_NETLIST"})
@@ -116,3 +116,11 @@ def test_noise_must_be_positive(tmp_path):
     path.write_text(" 1e6 1e-6\n 1e7\n")
     with pytest.raises(ValueError):
         detect.read_noise(path)
+
+
+def test_trip_point_check():
+    detect.check_trip({"trip": 0.9011, "out_op": 0.8999}, "fast", 1.8)
+    with pytest.raises(detect.BenchError, match="not at its trip point"):
+        detect.check_trip({"trip": 0.9011, "out_op": 1.2}, "slow", 1.8)
+    with pytest.raises(detect.BenchError, match="rx noise: no value for out_op"):
+        detect.check_trip({"trip": 0.9011}, "rx", 1.8)
