@@ -15,6 +15,8 @@ sys.path.insert(0, str(ROOT))
 from pukeko import bisect, codes, jitter, linearity, margins, waves  # noqa: E402
 
 STAGES = codes.STAGES
+# The options come from the header. The project's largest step of 100 ps moved the shift check by
+# 10 ps and the codes by up to two, and 10 ps gave the same shift error as 5 ps (about 1 ps).
 LARGEST_STEP = 10e-12
 PRINT_STEP = 1e-12
 PARALLEL = 2  # ngspice processes at once
@@ -36,8 +38,8 @@ SAME_INPUTS_PS = 0.05  # largest difference of one state's chain inputs between 
 # LATCH OFFSETS
 LATCH_EDGE_AT = 0.1e-9
 LATCH_CAPTURE_AFTER = 0.8e-9
-LATCH_RANGE_PS = 12.0  # source skew bracket, covers the driver elements' own mismatch
-LATCH_STEPS = 6  # with the two end checks, eight transients
+LATCH_RANGE_PS = 40.0  # half the bracket around the driver skew; mismatch put offsets past 16 ps
+LATCH_STEPS = 8  # with the centring run and the two end checks, eleven transients
 
 # JITTER
 NOISE_BAND_HZ = (1e9, 100e9)  # see element_jitter
@@ -237,6 +239,11 @@ class Session:
         if code != 0:
             raise BenchError(f"ngspice exited with {code} in {self.name}")
 
+    def abort(self):
+        self.process.kill()
+        self.process.wait()
+        self.log.close()
+
 
 # DETECTOR
 
@@ -414,7 +421,7 @@ def latch_commands(skew_ps, vdd):
     """Commands for one transient with the slow edge of latch k late by skew_ps[k]."""
     half, capture = f"{vdd / 2:g}", seconds(LATCH_EDGE_AT + LATCH_CAPTURE_AFTER)
     stop = seconds(LATCH_EDGE_AT + LATCH_CAPTURE_AFTER + 10e-12)
-    lines = [f"alter vslow{stage} pulse = [ 0 {vdd:g} {seconds(LATCH_EDGE_AT + skew * 1e-12)} 50p 50p 5n 10n ]"
+    lines = [f"alter vslow{stage} pulse = [ 0 {vdd:g} {LATCH_EDGE_AT + skew * 1e-12:.9g} 50p 50p 5n 10n ]"
              for stage, skew in enumerate(skew_ps, start=1)]
     lines += ["echo state latch", f"tran {seconds(PRINT_STEP)} {stop} 0 {seconds(LARGEST_STEP)}"]
     for stage in range(1, STAGES + 1):
@@ -442,7 +449,11 @@ def latch_offsets(session, vdd):
         tap_skews.append(tap_skew)
         return decided
 
-    bisect.bisect_many(decide, np.full(STAGES, -LATCH_RANGE_PS), np.full(STAGES, LATCH_RANGE_PS), LATCH_STEPS)
+    # The driver elements' own mismatch adds several ps, so one transient at zero source skew
+    # centres each latch's bracket first.
+    decide(np.zeros(STAGES))
+    centre = -tap_skews[0]
+    bisect.bisect_many(decide, centre - LATCH_RANGE_PS, centre + LATCH_RANGE_PS, LATCH_STEPS)
     return tap_offsets(np.array(decisions), np.array(tap_skews))
 
 
@@ -667,12 +678,15 @@ def margins_in_sigma(calibration, jitter_ps):
 # MAIN
 
 def run_latches(bench, result):
+    session = None
     try:
         session = Session(bench["dir"], "detect_latches", latch_deck(bench))
         result["offsets"] = latch_offsets(session, bench["vdd"])
         session.close()
     except Exception as error:  # handed to the main thread, which reports it
         result["error"] = error
+        if session is not None and session.process.poll() is None:
+            session.abort()
 
 
 def simulate(bench):
@@ -738,8 +752,8 @@ def main():
     alarm_sigma, quiet_sigma, notes = margins_in_sigma(calibration, jitter_ps)
 
     # FIGURES
-    print(f"# noise band {NOISE_BAND_HZ[0]:g} to {NOISE_BAND_HZ[1]:g} Hz, paths to latch {stage}, "
-          f"{initial} elements in the initial delay")
+    print(f"# jitter_ps is an estimate from .noise at each element's trip point over {NOISE_BAND_HZ[0]:g} to "
+          f"{NOISE_BAND_HZ[1]:g} Hz, on the paths to latch {stage} with {initial} initial-delay elements")
     print(f"# element jitter (ps): fast {sigmas['fast']:.3f}, slow {sigmas['slow']:.3f}, receiver {sigmas['rx']:.3f}")
     print(f"# latch offsets bracketed to {bracket:.3f} ps, repeated state within {repeat_drift:.4f} ps")
     for line in notes:

@@ -257,3 +257,44 @@ def test_latch_record_reads_decisions_and_skews():
     assert tap_skew[9] == pytest.approx(1.0)
     with pytest.raises(detect.BenchError, match="no value for q64"):
         detect.latch_record(text.replace("q64 = 0.0\n", ""), 1.8)
+
+
+class FakeLatches:
+    """Latch array with known driver skews and offsets, answering the bench's commands."""
+
+    def __init__(self, driver_ps, offset_ps):
+        self.driver, self.offset, self.runs = driver_ps, offset_ps, 0
+
+    def command(self, lines):
+        self.runs += 1
+        source = np.zeros(64)
+        for line in lines:
+            words = line.split()
+            if words[:2] and words[0] == "alter":
+                stage = int(words[1][len("vslow"):])
+                source[stage - 1] = (float(words[7]) - detect.LATCH_EDGE_AT) * 1e12
+        tap = source + self.driver
+        rows = ["state latch"]
+        for stage in range(64):
+            rows += [f"f{stage + 1} = 3e-10", f"s{stage + 1} = {3e-10 + tap[stage] * 1e-12:.9e}",
+                     f"q{stage + 1} = {1.8 if tap[stage] > self.offset[stage] else 0.0}"]
+        return "\n".join(rows + ["state end"])
+
+
+def test_latch_offsets_found_around_the_driver_skew():
+    rng = np.random.default_rng(7)
+    driver = rng.uniform(-5.0, 5.0, 64)
+    offset = rng.uniform(-10.0, 10.0, 64)
+    offset[0], offset[1] = 14.0, -14.0
+    fake = FakeLatches(driver, offset)
+    found, widest = detect.latch_offsets(fake, 1.8)
+    assert fake.runs == 3 + detect.LATCH_STEPS
+    assert widest == pytest.approx(2 * detect.LATCH_RANGE_PS / 2**detect.LATCH_STEPS, abs=1e-4)
+    assert np.max(np.abs(found - offset)) <= widest / 2 + 1e-4
+
+
+def test_latch_offset_outside_the_bracket_fails():
+    offset = np.zeros(64)
+    offset[9] = detect.LATCH_RANGE_PS + 3.0
+    with pytest.raises(ValueError, match=r"does not bracket items \[9\]"):
+        detect.latch_offsets(FakeLatches(np.zeros(64), offset), 1.8)

@@ -13,7 +13,30 @@ Every delay that sets the code is a charge moved by a current mirrored from the 
 
 ## Results
 
-RESULTS_TABLE
+We ran each bench below once with `signoff sim` on the schematic (no layout exists yet), with the configuration's solver setting (`klu chgtol=1e-15`). "Limit" is the specification's or, for own rows, the design's budget. Each whole-corner figure also comes out of `make test` in CI, whose log holds the final values.
+
+| row | figure | limit | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|---|
+| function_typical, function_corners | right decisions of 3 | at least 3 | 3 | 3 | 3 | function bench, schematic (four-element t0 at tt, five elsewhere) |
+| energy | supply energy of one slot | at most 25 pJ | 19.3 pJ | | | function bench, schematic, four-element t0 |
+| resolution | fF per code | 4 to 10 | 6.69 | 6.94 | 6.20 | sweep bench, schematic |
+| range_minus | code at 100 fF on L2 | at least 1 | 18 | 27 | 9 | sweep bench, schematic |
+| range_plus | code at 100 fF on L1 | at most 63 | 48 | 56 | 42 | sweep bench, schematic |
+| chain_lsb (own) | mean LSB of the chain | 12 to 18 ps | 13.7 ps | 15.2 ps | 13.9 ps | chain bench, schematic |
+| bias_headroom (own) | smallest vds above vdsat | at least 50 mV | 141 mV | 70 mV | 140 mV | bias bench, schematic |
+| bias_unit_n, bias_unit_p (own) | unit currents | 9.5 to 10.5 uA | 10.02, 9.96 | 9.98, 9.98 | 10.01, 9.93 | bias bench, schematic |
+| reference_off_load (own) | open switch load on a line | at most 8 fF | 3.0 fF | 3.2 fF | 3.0 fF | ref_switch bench, schematic |
+| logic_bench | failed checks of 452 | 0 | 0 | | | logic bench, Verilator, behavioural q source |
+| logic_reset | unknown outputs after reset | 0 | 0 | | | logic bench, Icarus |
+| flow_slack | worst setup, hold, recovery or removal slack | at least 0 ns | 0.231 ns (slow and fast corners together) | | | flow bench, routed controller |
+| flow_violations | detailed-route violations | 0 | 0 | | | flow bench |
+| dnl, inl, alarm_40ff, quiet_12pct | detect bench | see the limits | DETECT | | | detect bench, schematic |
+| model_agreement, threshold, band | | | not built | | | |
+
+At tt the function bench calibrated to b = 25, read 25 unprobed, 32 with 40 fF on L1 and 19 with 40 fF on L2, so both probes alarmed. The initial delay was then lengthened from four to five elements, which moved the unprobed code of the sweep to 33 at tt. With five elements the function bench calibrated to b = 41 at ss_cold and b = 25 at ff_hot, and made all three decisions right at both. Its energy at ff_hot was 26.2 pJ, where the specification sets no limit.
+
+Each bench's wall time on this 8-core machine, one run at tt with other runs beside it: function 29 min, sweep 13 min, chain 2 min, bias and ref_switch under 10 s, logic 25 s, flow 6 min. The step check of the chain (`make bench-chain_step`) moved the delay of 50 stages by 32 ps against a 1 ps step (4547 ps at 1 ps), so the solver setting misses the 0.2 ps that the design review asks for. The LSB itself moved by 0.08 ps of 13.7 ps between the two settings, and a setting that meets 0.2 ps costs more than three times the CPU time of the function bench. This stays open in `signoff/pending`.
+
 
 ## Use
 
@@ -32,3 +55,25 @@ The project needs `signoff`, the sign-off tool installed on this machine (`signo
 | tests/ | pytest cases, controller benches, planted faults |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | controller, design review, notes on design failures |
+
+## Controller flow
+
+`bash benches/flow.sh` runs the kit's stock OpenROAD flow (sky130hd) on `rtl/detector_ctrl.sv` and takes the controller to a routed block in about six minutes on 2 cores, in `build/flow/`. The flow repairs the slow and fast corners together, and the final layout is then timed once per corner with parasitics from the kit's calibre rules.
+
+| corner | Liberty | parasitics |
+|---|---|---|
+| slow | ss_100C_1v60 | max |
+| fast | ff_n40C_1v95 | min |
+
+The clock period is 10 ns with 0.2 ns of setup and 0.05 ns of hold uncertainty, and cells and nets carry a 5 % derate. Every input is driven by a buf_4. Port delays count from the mean clock arrival at the registers.
+
+| ports | min (ns) | max (ns) | load |
+|---|---|---|---|
+| cal_req, det_req, stored_b, stored_valid | 0.2 | 2.0 | |
+| q, done | 1.0 | 2.0 | |
+| edge_seen | 1.0 | 3.0 | |
+| rst_n (from the falling edge) | 0.2 | 2.0 | |
+| fire, ref1_en, ref2_en | 0.0 | 8.0 | 20 fF |
+| pf1, alarm, pass, ready | 0.0 | 2.0 | 10 fF |
+
+The script ends with `worst_slack_ns`, the smallest setup, hold, recovery or removal slack over both corners, and `route_violations`.
