@@ -19,7 +19,7 @@ STAGES = codes.STAGES
 # 10 ps and the codes by up to two, and 10 ps gave the same shift error as 5 ps (about 1 ps).
 LARGEST_STEP = 10e-12
 PRINT_STEP = 1e-12
-PARALLEL = 2  # ngspice processes at once
+PARALLEL = 1  # a whole-detector run holds about 2.2 GB, and sign-off runs several benches side by side
 
 # DETECTOR TIMES
 EDGE_AT = 0.2e-9
@@ -499,7 +499,7 @@ def noise_deck(bench, part):
              "* Ideal copies of vbn and vbp keep the mirror's noise, common to every element, out of the result.",
              "vbnq vbnq 0 0", "vbpq vbpq 0 0", "", f"* {part.upper()} ELEMENT AND LOAD", *NOISE_CIRCUITS[part], ""]
 
-    # Every DC point here converges only through gmin stepping, so the sweeps are kept short.
+    # At typical every DC point here converged only through gmin stepping, so the sweeps are kept short.
     # At the trip point the gain is in the hundreds, and the operating point needs more iterations.
     control = [
         ".options itl1=1000",
