@@ -81,3 +81,8 @@ The clock period is 10 ns with 0.2 ns of setup and 0.05 ns of hold uncertainty, 
 | pf1, alarm, pass, ready | 0.0 | 2.0 | 10 fF |
 
 The script ends with `worst_slack_ns`, the smallest setup, hold, recovery or removal slack over both corners, and `route_violations`.
+
+## References
+
+- M. Weiner, Hardening Digital Circuits against Invasive Attacks with On-Chip Delay Measurements, doctoral thesis, Technical University of Munich, 2020. Chapter 4 (The Calibratable Lightweight Invasive Attack Detector) and Section 2.4 (Electrical Model of Probes).
+- S. H. Moghadas Tabatabaei Zavareh, Sensors for Data Bus Protection, doctoral thesis, Technical University of Munich, 2024. Chapter 4 (Enhancing Security Measures Against Microprobing Attacks).
