@@ -17,8 +17,8 @@ We ran each bench below once with `signoff sim` on the schematic (no layout exis
 
 | row | figure | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|---|
-| function_typical, function_corners | right decisions of 3 | at least 3 | 3 | 3 | 3 | function bench, schematic (four-element t0 at tt, five elsewhere) |
-| energy | supply energy of one slot | at most 25 pJ | 19.3 pJ | | | function bench, schematic, four-element t0 |
+| function_typical, function_corners | right decisions of 3 | at least 3 | 3 | 3 | 3 | function bench, schematic, `make test` in a fresh clone |
+| energy | supply energy of one slot | at most 25 pJ | 19.5 pJ | | | function bench, schematic, `make test` in a fresh clone |
 | resolution | fF per code | 4 to 10 | 6.69 | 6.94 | 6.20 | sweep bench, schematic |
 | range_minus | code at 100 fF on L2 | at least 1 | 18 | 27 | 9 | sweep bench, schematic |
 | range_plus | code at 100 fF on L1 | at most 63 | 48 | 56 | 42 | sweep bench, schematic |
@@ -30,14 +30,16 @@ We ran each bench below once with `signoff sim` on the schematic (no layout exis
 | logic_reset | unknown outputs after reset | 0 | 0 | | | logic bench, Icarus |
 | flow_slack | worst setup, hold, recovery or removal slack | at least 0 ns | 0.231 ns (slow and fast corners together) | | | flow bench, routed controller |
 | flow_violations | detailed-route violations | 0 | 0 | | | flow bench |
-| dnl, inl | largest DNL and INL | 0.7 and 2 codes | 0.04 and 0.14 without mismatch, 2.69 and 1.81 at sample 2 | stops | | detect bench, schematic |
-| alarm_40ff, quiet_12pct | margins over the jitter | at least 3 sigma | 10.6 and 6.50 without mismatch, 3.89 and 5.90 at sample 2 | stops | | detect bench, schematic |
-| detect_shift_error, latch_offset (own) | shift check, offset spread | 0.5 ps, 0.7 ps | 0.97 ps and 0 without mismatch, 1.12 ps and 9.44 ps at sample 2 | stops | | detect bench, schematic |
+| dnl, inl | largest DNL and INL | 0.7 and 2 codes | 0.04 and 0.14 without mismatch, 3.16 and 2.93 over samples 2 to 6 | stops | stops | detect bench, schematic |
+| alarm_40ff, quiet_12pct | margins over the jitter | at least 3 sigma | 10.6 and 6.50 without mismatch, 3.89 and 3.37 over samples 2 to 6 | stops | stops | detect bench, schematic |
+| detect_shift_error, latch_offset (own) | shift check, offset spread | 0.5 ps, 0.7 ps | 0.97 ps and 0 without mismatch, 1.34 ps and 9.5 ps over samples 2 to 6 | stops | stops | detect bench, schematic |
 | model_agreement, threshold, band | | | not built | | | |
 
 At tt the function bench calibrated to b = 25, read 25 unprobed, 32 with 40 fF on L1 and 19 with 40 fF on L2, so both probes alarmed. The initial delay was then lengthened from four to five elements, which moved the unprobed code of the sweep to 33 at tt. With five elements the function bench calibrated to b = 41 at ss_cold and b = 25 at ff_hot, and made all three decisions right at both. Its energy at ff_hot was 26.2 pJ, where the specification sets no limit.
 
-The detect bench stops at ss_cold sample 1, where two latch offsets fall outside its bisection bracket of 40 ps. The latch offsets are the design's present weakness: the tap buffer trips in the slow, starved tail of the chain node's edge, about 85 ps after its crossing, so a few ps of mismatch become tens of ps of offset. Every detect row stands open in `signoff/pending` with these figures. The jitter is an estimate from .noise on single elements held at their trip point, integrated from 1 GHz to 100 GHz, because ngspice has no periodic noise analysis.
+In the whole `make test` run in a fresh clone, 11 of the 18 detect runs stopped (tt sample 1, every ss_cold sample and three ff_hot samples), where latch offsets fell outside the bisection bracket of 40 ps, decided against the order of their skews, or left a latch undecided at capture. The tt figures above are samples 2 to 6 of that run. The latch offsets are the design's present weakness: the tap buffer trips in the slow, starved tail of the chain node's edge, about 85 ps after its crossing, so a few ps of mismatch become tens of ps of offset. Every detect row stands open in `signoff/pending` with these figures. The jitter is an estimate from .noise on single elements held at their trip point, integrated from 1 GHz to 100 GHz, because ngspice has no periodic noise analysis.
+
+The whole `make test` in a fresh clone with an empty HOME took 51 minutes on this 8-core machine and ended in SIGNOFF OPEN with 15 of 22 rows met, the planted fault caught, and the seven open rows listed in `signoff/pending`. In that run the function bench calibrated to b = 32, 41 and 25 at tt, ss_cold and ff_hot, read 38, 47 and 32 with 40 fF on L1 and 25, 35 and 17 with 40 fF on L2, and made all three decisions right at each corner.
 
 Each bench's wall time on this 8-core machine, one run at tt with other runs beside it: function 29 min, sweep 13 min, chain 2 min, bias and ref_switch under 10 s, logic 25 s, flow 6 min, detect 6 min without mismatch and 10 to 13 min with it. The step check of the chain (`make bench-chain_step`) moved the delay of 50 stages by 32 ps against a 1 ps step (4547 ps at 1 ps), so the solver setting misses the 0.2 ps that the design review asks for. The LSB itself moved by 0.08 ps of 13.7 ps between the two settings, and a setting that meets 0.2 ps costs more than three times the CPU time of the function bench. This stays open in `signoff/pending`.
 
