@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all function rtl logic pytest signoff test clean
+.PHONY: all function rtl logic cosim pytest signoff test clean
 
 all: function
 
@@ -24,6 +24,9 @@ bench-%: rtl
 logic:
 	bash benches/logic.sh
 
+cosim: rtl
+	bash tests/rtl/cosim.sh
+
 # TESTS
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -36,7 +39,7 @@ signoff: rtl
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: pytest signoff
+test: pytest cosim signoff
 
 clean:
 	rm -rf build
