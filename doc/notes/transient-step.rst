@@ -15,7 +15,9 @@ early by a few ps and the error adds up along the chain.
 
 Fix
 ---
-The options of the whole configuration were tightened (see the README for
-the setting and its measured error against a 1 ps step). With them the
-largest step no longer changes the result, so it is held at 20 ps apart
-from the print step.
+The configuration sets chgtol=1e-15, well below a node's charge, so the
+truncation-error control follows the element edges. With it the chain's
+LSB came within 0.08 ps of a 1 ps step and the largest step (20 or
+100 ps) no longer moved the result, so the decks hold it at 100 ps apart
+from the print step (10 ps in the detect bench). The 50-stage delay still
+moves by 32 ps against a 1 ps step, which stays open in the pending list.
