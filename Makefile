@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all function rtl logic cosim pytest signoff test clean
+.PHONY: all function rtl logic cosim jitter-check pytest signoff test clean
 
 all: function
 
@@ -20,6 +20,9 @@ function: rtl
 
 bench-%: rtl
 	signoff sim signoff/detector.toml $* --corner $(CORNER) --samples 0
+
+jitter-check:
+	signoff sim signoff/detector.toml jitter_check --corner tt --samples 0
 
 logic:
 	bash benches/logic.sh

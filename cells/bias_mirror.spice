@@ -1,31 +1,41 @@
-.subckt bias_mirror ibias vbn vbp vdd vss
+.subckt bias_mirror ibias vbn vbpd vdd vss
 
 * INPUT BRANCH
-XM1 n1 ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ N unit, defines vbn
-XM2 ibias vcn n1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two units wide for a low vdsat
+* ibias is the gate of a wide, long reference, so every sink copied from it
+* has a vdsat near 0.12 V and still fits under vbpd (0.22 V at ss_cold).
+XM1 tail_ref ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ l=8 keeps the uncascoded copy XM5 within 2 % of it over vbpd's 0.22 to 0.70 V
+XM2 ibias vc_ref tail_ref vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ holds tail_ref near 0.31 V, between vbpd's extremes
 
-* vbn is ibias seen through a poly resistor into the decoupling, so kicks
-* from the chain are filtered before they reach the mirror's own diode
-XR1 ibias vbn vss sky130_fd_pr__res_high_po w=0.35 l=2  $ a few kohm, with about 3 pF a few ns
+* INTERNAL P REFERENCE
+* vbp feeds only vbn and the cascode gates, so nothing outside kicks it.
+XM3 tail_vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ copy of XM1
+XM4 vbp vc_ref tail_vbp vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ copy of XM2, so tail_vbp equals tail_ref
+XM12 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ wide for a low vsg, leaves 0.44 V under vbp at ss_cold
 
-* VBP BRANCH
-XM3 n2 ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ N unit, own instance for its own mismatch
-XM4 vbp vcn n2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same as XM2 so n2 tracks n1
-XM5 p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ P unit, defines vbp
-XM6 vbp vcp p1 vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ four units, its low vsg keeps vcp above vss at ss_cold
+* DRIVER BRANCH
+* The P unit's vsg is 1.4 V at ss_cold, so vbpd sits 0.22 V above vss and
+* only one sink fits under it. Nothing else hangs on vbpd.
+XM5 vbpd ibias vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ copy of XM1, 95 mV above vdsat at ss_cold
+XM13 vbpd vbpd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ P unit of the drivers
+
+* CHAIN BRANCH
+XM14 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ copy of XM12, 10 uA into vbn
+XM6 vbn vc_vbn tail_vbn vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ wide for a low vgs, so vc_vbn stays under XM15's limit
+XM7 tail_vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ N unit of the chain, drain near 0.57 V like the starve devices
 
 * CASCODE BIAS
-XM7 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ half P unit, 5 uA
-XM8 vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ weak diode, puts n1 and n2 near 0.28 V
-XM9 vcp ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ half N unit, 5 uA
-XM10 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=1 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ weak diode, puts p1 about 0.3 V below vdd
+XM15 vc_vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ half of XM12, 5 uA
+XM8 vc_vbn vc_vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ weak diode, puts tail_vbn at 0.56 to 0.61 V
+XM16 vc_ref vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ half of XM12, 5 uA
+XM9 vc_ref vc_ref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ weak diode, puts tail_ref near 0.31 V
 
 * START-UP
-* With no current, ibias floats high and vcn sits at vss. XM11 then lifts
-* vcn and turns the cascodes on. It is cut off once vcn is above vbn.
-XM11 vdd ibias vcn vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, only has to start
+* With no current in the cascodes, vc_ref and vbp each hold the other off
+* while the bench pulls ibias up. XM11 then lifts vc_ref, and it is cut off
+* once ibias falls back below vc_ref.
+XM11 vdd ibias vc_ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, only has to start
 
 * DECOUPLING
-XM12 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=20  $ 2.5 to 3 pF, l=2 keeps the channel fast
-XM13 vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=20  $ 2.5 to 3 pF
+XM10 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=17  $ 5 pF, beside the chain's own 7 pF of starve gates
+XM17 vdd vbpd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=28  $ 8 pF, ten times the drivers' own 52 P units, on vbpd alone
 .ends

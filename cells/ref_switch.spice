@@ -14,5 +14,8 @@ XM4 line enb top vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=
 XM5 top enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum, the gap between slots is long
 
 * REFERENCE
-XC1 top vss sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32  $ 2 fF/um2 on 4.47 um square is 40 fF
+* The drawn 4.32 um square holds 37.3 fF of area (2 fF/um2) and 3.3 fF of
+* fringe (0.19 fF/um on 17.3 um), 40.6 fF in all. The simulated model puts the
+* fringe into 0.15 um more on each side, 2 fF/um2 on 4.47 um square, 40.0 fF.
+XC1 top vss sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32  $ 40 fF reference, 34 to 46.5 fF over the cap corners
 .ends

@@ -1,9 +1,11 @@
-.subckt slow_element in out vbn vbp vdd vss
-* race edge starved in both inverters, return edge through the plain devices
-XP1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98   ; return edge only, 2x the nfet for a symmetric trip
-XN1 mid in tail vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  ; switch, well above the 40 uA it passes
-XS1 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=0.5 ad=1.856 as=1.856 pd=13.38 ps=13.38  ; 3.2 N units, so the slow element lags by one LSB (about 12 ps)
-XS2 head vbp vdd vdd sky130_fd_pr__pfet_01v8 w=19.2 l=0.5 ad=5.568 as=5.568 pd=38.98 ps=38.98  ; 3.2 P units
-XP2 out mid head vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XN2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78   ; return edge only
+.subckt slow_element in out vbn vdd vss
+XPU mid in vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78   ; return edge only, small to keep mid light
+XSW mid in tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; switch beside mid, so the starve drain stays still
+XST tail vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 mult=12 m=12 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; 12 N units, so the slow element lags by one LSB
+XIP out mid vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; drives the race edge on the chain node
+XIN out mid vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38  ; its gate is most of mid
+
+* WIRE ESTIMATE
+Cmid mid vss 0.5f       ; 3 um inside the element
+Cout out vss 2.5f       ; 12 um to the next stage plus the tap branch
 .ends slow_element

@@ -4,7 +4,8 @@ Design review
 The plan was read by reviewers who had no part in it, each hunting one kind
 of failure, and worked through by hand calculation with the kit's Liberty
 tables and mismatch constants. A second reading of the plan added cases
-R1 to R4. We keep each fault that held, its fix and the run that covers it.
+R1 to R5. The plan's second revision, after the first circuit, was read the
+same way and added cases 12 to 16. We keep each fault that held, its fix and the run that covers it.
 Where a run is not built yet, the case stands in ``signoff/pending``.
 
 .. list-table::
@@ -98,6 +99,51 @@ Where a run is not built yet, the case stands in ``signoff/pending``.
      - minor
      - Wide-swing cascode with its cascode gates from separate diodes.
      - bias bench (headroom row at every corner)
+   * - 12
+     - A starve device beside the switched node turns on at every firing
+       and ends in triode, taking its gate charge from vbn. About 150
+       firings a slot drained vbn by 56 mV even with 10 pF added, and the
+       LSB grew along the chain.
+     - blocker
+     - Starve devices at the rail and the switch beside the switched node,
+       with the node between them at most a quarter of the switched node.
+     - bias bench (vbn move over a whole race, every corner)
+   * - 13
+     - Whole-detector transients for function, sweep, drift and detect
+       came to 240 to 300 CPU-minutes before flow and layout, past what a
+       2-core CI finishes in 120 minutes, and one function run passed the
+       25 minute cap.
+     - blocker
+     - Whole-detector transients serve the function rows only. Sweep and
+       detect compose front-end runs per line state with the chain's
+       tap-output times at one reference skew, and check the composition
+       against a few whole-detector states of their own.
+     - CPU table in the README from the CI log, composition error rows
+   * - 14
+     - With T = 3 and a centre that wanders 2 codes over supply and
+       temperature, a calibration at one end of the range and a detection
+       at the other alarms unprobed or misses a probe.
+     - major
+     - The unprobed code is held within 1 code over supply and temperature
+       at fixed process and mismatch, with S = 2 codes. Otherwise the
+       resolution moves to about 5 fF per code, T = 4 and S = 3.
+     - drift bench (not built yet, pending)
+   * - 15
+     - A drift bench that reruns the whole detector per temperature resets
+       the controller, which recalibrates at the new temperature, so its
+       rows pass whatever the drift.
+     - major
+     - Each supply and temperature state is composed in its own analysis
+       and the controller's rule for b, T and S is applied to the codes.
+       The starve current cut to a third is an expected-alarm row.
+     - drift bench (not built yet, pending)
+   * - 16
+     - A 20 fF sweep grid cannot show a 25 fF threshold or a 15 fF band,
+       and checks the model only every three codes.
+     - minor
+     - The sweep is composed at steps of 5 fF on each line, with a few
+       whole-detector points checking the composition.
+     - sweep bench
    * - R1
      - With a stored baseline and 12 % imbalance, a centre drift of two
        codes and a resolution 15 % finer after a supply change put the

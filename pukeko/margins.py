@@ -70,17 +70,17 @@ def quiet_margin(transition_ps, skew_ps, b, t1, t2):
     return min(upper - skew, skew - lower)
 
 
-def in_sigma(margin_ps, jitter_ps):
-    """Margin in units of the jitter of a skew between two edges, each with jitter_ps rms."""
-    margin = finite_number(margin_ps, "margin")
-    jitter = finite_number(jitter_ps, "jitter")
-    if jitter <= 0:
-        raise ValueError(f"jitter must be positive, got {jitter}")
-    return margin / (math.sqrt(2.0) * jitter)
-
-
 def worst(values):
     """Smallest value and its index (the first one on a tie)."""
     array = finite_array(values, "values")
     index = int(np.argmin(array))
     return float(array[index]), index
+
+
+def in_skew_sigma(margin_ps, skew_sigma_ps):
+    """Margin in units of the rms skew between a detection and its baseline."""
+    margin = finite_number(margin_ps, "margin")
+    sigma = finite_number(skew_sigma_ps, "skew sigma")
+    if sigma <= 0:
+        raise ValueError(f"skew sigma must be positive, got {sigma}")
+    return margin / sigma

@@ -3,79 +3,50 @@ import math
 import numpy as np
 import pytest
 
-from pukeko.jitter import element_jitter, path_jitter, rms_from_density, total
+from pukeko import jitter
 
 
 # NOISE DENSITY
 
-def test_flat_density():
-    # 10 nV/sqrt(Hz) over 1 MHz: sqrt(1e-16 * 1e6) = 10 uV.
-    assert rms_from_density([0.0, 1e6], [1e-8, 1e-8]) == pytest.approx(1e-5, rel=1e-12)
+# SHORT-CIRCUIT CURRENT METHOD
 
-
-def test_density_is_squared_before_integration():
-    # Density squared is a triangle of height 1e-16 V^2/Hz and base 2 MHz: area 1e-10 V^2.
-    frequency = [0.0, 1e6, 2e6]
-    density = [0.0, 1e-8, 0.0]
-    assert rms_from_density(frequency, density) == pytest.approx(1e-5, rel=1e-12)
-
-
-def test_uneven_grid():
-    # PSD of 4e-16 on 1..10 Hz and 1e-16 on 10..1000 Hz, joined by a trapezoid at the step.
-    frequency = [1.0, 10.0, 10.5, 1000.0]
-    density = [2e-8, 2e-8, 1e-8, 1e-8]
-    area = 4e-16 * 9 + 0.5 * (4e-16 + 1e-16) * 0.5 + 1e-16 * 989.5
-    assert rms_from_density(frequency, density) == pytest.approx(math.sqrt(area), rel=1e-12)
-
-
-def test_density_bad_input():
-    with pytest.raises(ValueError, match="strictly increasing"):
-        rms_from_density([0.0, 2.0, 1.0], [1.0, 1.0, 1.0])
-    with pytest.raises(ValueError, match="strictly increasing"):
-        rms_from_density([0.0, 1.0, 1.0], [1.0, 1.0, 1.0])
-    with pytest.raises(ValueError, match="negative"):
-        rms_from_density([0.0, 1.0], [1.0, -1.0])
-    with pytest.raises(ValueError, match="NaN"):
-        rms_from_density([0.0, 1.0], [1.0, np.nan])
-    with pytest.raises(ValueError, match="at least 2"):
-        rms_from_density([1.0], [1.0])
-    with pytest.raises(ValueError, match="3 frequencies but 2"):
-        rms_from_density([0.0, 1.0, 2.0], [1.0, 1.0])
-
-
-# EDGE JITTER
-
-def test_element_jitter():
-    # 1 mV rms on an edge of 1 V/ns: 1 ps.
-    assert element_jitter(1e-3, 1e9) == pytest.approx(1e-12, rel=1e-12)
-    assert element_jitter(1e-3, -2e9) == pytest.approx(0.5e-12, rel=1e-12)
-
-
-def test_element_jitter_bad_input():
-    with pytest.raises(ValueError, match="zero"):
-        element_jitter(1e-3, 0.0)
-    with pytest.raises(ValueError, match="negative"):
-        element_jitter(-1e-3, 1e9)
+def test_white_sigma_known_answer():
+    # 1e-23 A^2/Hz over 50 ps is a charge of sqrt(2.5e-34) C; at 50 uA that is 0.316 fs
+    assert jitter.white_sigma(1e-23, 50e-12, 50e-6) == pytest.approx(math.sqrt(1e-23 * 50e-12 / 2) / 50e-6)
+    assert jitter.white_sigma(4e-23, 50e-12, 50e-6) == pytest.approx(2 * jitter.white_sigma(1e-23, 50e-12, 50e-6))
+    assert jitter.white_sigma(1e-23, 50e-12, 100e-6) == pytest.approx(jitter.white_sigma(1e-23, 50e-12, 50e-6) / 2)
     with pytest.raises(ValueError):
-        element_jitter(1e-3, math.inf)
-
-
-def test_path_jitter():
-    assert path_jitter(1e-12, 64) == pytest.approx(8e-12, rel=1e-12)
-    assert path_jitter(2e-12, 1) == pytest.approx(2e-12, rel=1e-12)
-    with pytest.raises(ValueError, match="below 1"):
-        path_jitter(1e-12, 0)
-    with pytest.raises(ValueError, match="integer"):
-        path_jitter(1e-12, 2.5)
-    with pytest.raises(ValueError, match="negative"):
-        path_jitter(-1e-12, 4)
-
-
-def test_total():
-    assert total(3e-12, 4e-12) == pytest.approx(5e-12, rel=1e-12)
-    assert total(4e-12, 3e-12) == pytest.approx(5e-12, rel=1e-12)
-    assert total(2e-12) == pytest.approx(2e-12, rel=1e-12)
+        jitter.white_sigma(1e-23, 0.0, 50e-6)
     with pytest.raises(ValueError):
-        total()
-    with pytest.raises(ValueError, match="negative"):
-        total(1e-12, -1e-12)
+        jitter.white_sigma(1e-23, 50e-12, -1e-6)
+
+
+def test_split_density_white_and_flicker():
+    frequency = np.logspace(0, 11, 221)
+    white = 1e-23
+    corner = 1e6
+    density = np.sqrt(white * (1 + corner / frequency))
+    ramp = 1e-10  # 10 GHz
+    level, flicker = jitter.split_density(frequency, density, ramp, 1.0)
+    assert level == pytest.approx(white * (1 + corner / 1e10), rel=1e-3)
+    # the excess over the level at 10 GHz, integrated from 1 Hz, is white * corner * (ln(1e10) - 1)
+    assert flicker == pytest.approx(math.sqrt(white * corner * (math.log(1e10) - 1)), rel=0.01)
+    flat_level, flat_flicker = jitter.split_density(frequency, np.full(221, math.sqrt(white)), ramp, 1.0)
+    assert flat_level == pytest.approx(white) and flat_flicker == pytest.approx(0.0, abs=1e-20)
+
+
+def test_split_density_needs_the_whole_band():
+    frequency = np.logspace(3, 11, 161)
+    with pytest.raises(ValueError, match="covers"):
+        jitter.split_density(frequency, np.full(161, 1e-12), 1e-10, 1.0)
+    with pytest.raises(ValueError, match="covers"):
+        jitter.split_density(np.logspace(0, 9, 181), np.full(181, 1e-12), 1e-10, 1.0)
+    with pytest.raises(ValueError, match="rise"):
+        jitter.split_density(frequency[::-1], np.full(161, 1e-12), 1e-10, 1e3)
+
+
+def test_flicker_sigma_scales_with_the_ramp():
+    assert jitter.flicker_sigma(0.5e-6, 50e-12, 50e-6) == pytest.approx(0.5e-12)
+    assert jitter.flicker_sigma(0.5e-6, 100e-12, 50e-6) == pytest.approx(1e-12)
+    with pytest.raises(ValueError):
+        jitter.flicker_sigma(-1e-9, 50e-12, 50e-6)

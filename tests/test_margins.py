@@ -3,8 +3,9 @@ import math
 import numpy as np
 import pytest
 
+from pukeko import margins
 from pukeko.linearity import code_of, transitions
-from pukeko.margins import Thresholds, alarm_margin, in_sigma, quiet_margin, thresholds, worst
+from pukeko.margins import Thresholds, alarm_margin, quiet_margin, thresholds, worst
 
 IDEAL = 11.0 * np.arange(1, 65)  # D_k = 11k ps
 
@@ -123,17 +124,6 @@ def test_quiet_margin_agrees_with_codes():
 
 # SIGMA AND WORST CASE
 
-def test_in_sigma():
-    assert in_sigma(10.0, 2.0) == pytest.approx(10.0 / (2.0 * math.sqrt(2.0)))
-    assert in_sigma(-3.0, 1.5) == pytest.approx(-math.sqrt(2.0))
-
-
-def test_in_sigma_bad_jitter():
-    for jitter in (0.0, -1.0, math.nan, math.inf):
-        with pytest.raises(ValueError):
-            in_sigma(10.0, jitter)
-
-
 def test_worst_both_orders():
     assert worst([5.0, -2.0]) == (-2.0, 1)
     assert worst([-2.0, 5.0]) == (-2.0, 0)
@@ -146,3 +136,10 @@ def test_worst_bad_input():
         worst([])
     with pytest.raises(ValueError, match="NaN"):
         worst([1.0, math.nan])
+
+
+def test_in_skew_sigma():
+    assert margins.in_skew_sigma(12.0, 4.0) == pytest.approx(3.0)
+    assert margins.in_skew_sigma(-6.0, 4.0) == pytest.approx(-1.5)
+    with pytest.raises(ValueError):
+        margins.in_skew_sigma(12.0, 0.0)

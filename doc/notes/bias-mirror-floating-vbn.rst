@@ -1,6 +1,9 @@
 Bias mirror operating point fell back to a transient op
 =======================================================
 
+This note describes the first cut of the mirror, whose ports were ibias vbn
+vbp vdd vss.
+
 What failed
 -----------
 The first bias run printed a unit N current of about 1 pA. The log showed

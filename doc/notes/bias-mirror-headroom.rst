@@ -1,6 +1,9 @@
 Bias mirror cascode in triode at ss_cold
 ========================================
 
+This note describes the first cut of the mirror, whose ports were ibias vbn
+vbp vdd vss.
+
 What failed
 -----------
 With the vcn diode at w=0.5 l=3, n1 and n2 sat between 0.38 and 0.41 V at

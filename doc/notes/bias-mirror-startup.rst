@@ -1,6 +1,9 @@
 Bias mirror start-up held a false state at ss_cold
 ==================================================
 
+This note describes the first cut of the mirror, whose ports were ibias vbn
+vbp vdd vss.
+
 What failed
 -----------
 The first start-up device joined vbp to vcn with its gate on ibias. At

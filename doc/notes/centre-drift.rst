@@ -23,3 +23,6 @@ range with room for 100 fF and the references (code 33 at tt in the sweep). A ce
 2 codes needs an initial delay built as a difference of slow and fast
 elements, which doubles as a Vernier pre-chain. That is left for the next
 revision of the chain.
+
+This note describes the first cut's chain. Revision 2 replaced its
+elements, tap buffers and initial delay.

@@ -26,3 +26,6 @@ Not made yet. We propose to move the first inverter's trip point below
 1 V (an nfet at least as wide as the pfet), so that the tap buffer
 switches on the steep part of the edge. The detect bench shows the
 result as latch_offset_sigma_ps.
+
+This note describes the first cut's chain. Revision 2 replaced its
+elements, tap buffers and initial delay.
