@@ -23,7 +23,7 @@ save v(xchain.f0) v(xchain.s0) v(xchain.f32) v(xchain.s32) v(xchain.f56) v(xchai
 let half = supply/2
 
 * REFERENCE
-tran 1p 9.5n 0 1p
+tran 1p 11n 0 1p
 meas tran tf0 when v(xchain.f0)=half rise=1
 meas tran ts0 when v(xchain.s0)=half rise=1
 meas tran tf32 when v(xchain.f32)=half rise=1
@@ -36,7 +36,7 @@ let reference_skew = tran.tf32 - tran.ts32
 reset
 
 * CHAIN BENCH SETTING
-tran 10p 9.5n 0 100p
+tran 10p 11n 0 100p
 meas tran tf0 when v(xchain.f0)=half rise=1
 meas tran ts0 when v(xchain.s0)=half rise=1
 meas tran tf32 when v(xchain.f32)=half rise=1
@@ -50,7 +50,7 @@ let chain_skew = tran.tf32 - tran.ts32
 reset
 
 * COMPOSED BENCH SETTING
-tran 1p 9.5n 0 10p
+tran 1p 11n 0 10p
 meas tran tf0 when v(xchain.f0)=half rise=1
 meas tran ts0 when v(xchain.s0)=half rise=1
 meas tran tf32 when v(xchain.f32)=half rise=1

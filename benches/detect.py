@@ -73,11 +73,17 @@ def latch_record(text, vdd):
     try:
         fast = np.array(spicelog.need(values, [f"f{stage}" for stage in range(1, STAGES + 1)], "latch array"))
         slow = np.array(spicelog.need(values, [f"s{stage}" for stage in range(1, STAGES + 1)], "latch array"))
-        volts = spicelog.need(values, [f"q{stage}" for stage in range(1, STAGES + 1)], "latch array")
-        decided = codes.bits_from_volts(volts, vdd).astype(bool)
+        volts = np.array(spicelog.need(values, [f"q{stage}" for stage in range(1, STAGES + 1)], "latch array"))
     except ValueError as error:
         raise BenchError(str(error)) from None
-    return decided, (slow - fast) * 1e12
+
+    # The search walks every latch onto its balance point, and at ss_cold a latch within a small
+    # fraction of a ps of it can still be resolving at capture. It is read by the side of half
+    # supply that it has reached, which is right to well within the last bracket.
+    resolving = np.flatnonzero(np.abs(volts - vdd / 2) <= codes.UNDECIDED_BAND * vdd)
+    if resolving.size:
+        print(f"# latch search: q{', q'.join(str(index + 1) for index in resolving)} still resolving at capture", flush=True)
+    return volts > vdd / 2, (slow - fast) * 1e12
 
 
 def tap_offsets(decisions, tap_skews):

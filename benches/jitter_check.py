@@ -11,7 +11,7 @@ from pukeko import jitter, spicelog
 
 STAGES = 16
 EDGES = 40
-PERIOD = 3e-9
+PERIOD = 4e-9  # the 16 elements take about 1.8 ns at tt, within half a period
 SAMPLE = 5e-12  # a fifth of the fast element's ramp, so the held samples look white across it
 AGREEMENT = 0.30
 
