@@ -107,7 +107,8 @@ Where a run is not built yet, the case stands in ``signoff/pending``.
      - blocker
      - Starve devices at the rail and the switch beside the switched node,
        with the node between them at most a quarter of the switched node.
-     - bias bench (vbn move over a whole race, every corner)
+     - bias race bench (vbn move over a whole race, every corner), 5 mV
+       at tt against 1 mV, pending
    * - 13
      - Whole-detector transients for function, sweep, drift and detect
        came to 240 to 300 CPU-minutes before flow and layout, past what a
@@ -118,7 +119,8 @@ Where a run is not built yet, the case stands in ``signoff/pending``.
        detect compose front-end runs per line state with the chain's
        tap-output times at one reference skew, and check the composition
        against a few whole-detector states of their own.
-     - CPU table in the README from the CI log, composition error rows
+     - CPU table in the README from the CI log, composition error rows;
+       the latch search and the function bench still overrun, pending
    * - 14
      - With T = 3 and a centre that wanders 2 codes over supply and
        temperature, a calibration at one end of the range and a detection

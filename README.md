@@ -15,7 +15,39 @@ Every delay that sets the code is a charge moved by a current mirrored from the 
 
 The figures below come from `signoff sim` runs of this revision on the schematic, one corner at a time, with the configuration's solver setting (`klu chgtol=1e-15`) unless a bench sets its own. No layout exists yet. "Limit" is the specification's or, for own rows, the design's budget. The mismatch figures come from the whole `make test` run named below the table.
 
-RESULTS_TABLE
+| row | figure | limit | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|---|
+| chain_lsb (own) | mean LSB of the chain | 20 to 30 ps | 22.2 ps | 22.3 ps | 25.2 ps | chain bench |
+| centre (chain bench) | code with equal chain inputs | 32 +/- 2 | 32 | 32 | 32 | chain bench |
+| done | chain decided after the edge | at most 16 ns | 10.8 ns | 14.2 ns | 9.6 ns | chain bench |
+| stage_lsb (own) | LSB of one stage | 20 to 30 ps | 23.9 ps | | | stage bench |
+| stage_lsb_spread (own) | sigma over mean of the stage LSB, 30 samples | at most 0.12 | 0.090 | | | stage bench |
+| decision_offset (own) | sigma of the tap and latch offset, 30 samples | at most 0.06 LSB | 0.068 LSB | | | stage bench |
+| resolution | fF per code | 4 to 10 | 6.77 | 6.30 | 7.44 | sweep bench |
+| range_minus, range_plus | codes at 100 fF on L2 and on L1 | at least 1, at most 63 | 17, 47 | 16, 48 | 18, 45 | sweep bench (whole-detector points) |
+| sweep_composition (own) | composed against whole-detector skews | at most 0.25 LSB | 0.19 | 0.29 | 0.10 | sweep bench |
+| dnl, inl | largest DNL and INL | 0.7 and 2 codes | 0.05 and 0.08 without mismatch; 0.38 and 0.57 over samples 1 to 6 | | 0.03 and 0.07 without mismatch | detect bench |
+| alarm_40ff, quiet_12pct | margins over the jitter | at least 3 sigma | 18.6 and 13.2 without mismatch; 14.7 and 10.1 at worst over samples 1 to 6 | | 13.5 and 11.5 without mismatch | detect bench |
+| latch_offset (own) | sigma of the 64 decision offsets | at most 0.06 LSB | 0.067 to 0.085 over samples 1 to 6 | | | detect bench |
+| detect_composition (own) | composed against the whole detector at -12 % | at most 0.25 LSB | 0.18 without mismatch; 0.13 to 0.19 over samples 1 to 6 | | 0.10 without mismatch | detect bench |
+| detect_shift_error (own) | shifted chain times against the whole detector's | at most 0.5 ps | 3.8 ps without mismatch; 2.8 to 3.7 ps over samples 1 to 6 | | 2.1 ps without mismatch | detect bench |
+| centre_code (own) | unprobed code at 0 % imbalance | 30 to 34 | 32 without mismatch; 31 to 33 over samples 1 to 6 | | 32 without mismatch | detect bench |
+| jitter | rms skew between a detection and its baseline, estimate from .noise | | 3.86 ps | | 4.80 ps | detect bench |
+| startup | largest unit-current error after power-up | at most 5 % | 0.10 % | 0.09 % | 0.19 % | startup bench |
+| bias_headroom (own) | smallest vds above vdsat in the mirror | at least 50 mV | 145 mV | 95 mV | 164 mV | bias bench |
+| bias_unit_n, bias_unit_pd (own) | unit currents | 9.5 to 10.5 uA | 10.14, 9.92 | 10.02, 9.70 | 10.21, 10.07 | bias bench |
+| bias_vbn_move (own) | vbn gate to source over a race | at most 1 mV | 5.0 mV | | | bias race bench |
+| reference_off_load (own) | open switch load on a line | at most 8 fF | 3.0 fF | 3.2 fF | 3.0 fF | ref_switch bench |
+
+The mismatch figures at tt come from a whole `make test` in a fresh clone of this revision, stopped after its tt detect samples, and the ss_cold and ff_hot mismatch figures are in the CI log. In that run three of the first four ss_cold samples stopped, each on one or two latches of the latch search still resolving at capture; the search now reads such a latch by the side of half supply that it has reached.
+
+The function bench (reset, calibration, unprobed, 40 fF on L1, 40 fF on L2, with the controller through d_cosim) and the energy per detection were not completed in a `signoff sim` run of this revision before CI: each corner takes over 40 CPU-minutes. Their figures are in the CI log.
+
+The step check (`make bench-chain_step`) compared the chain at tt against a 1 ps step. The chain bench's 100 ps largest step moved the LSB by -0.30 % and the skew at stage 32, which times a code transition, by -12.9 % of an LSB. The composed benches' 10 ps step moved them by -0.24 % and +4.3 % of an LSB. The aim is 1 % of an LSB, so this stays open.
+
+`make jitter-check` ran 16 fast elements with seeded noise currents sized from .noise: the estimate was 0.706 ps and the transient gave 0.845 ps, a ratio of 1.20, so the estimate held within 30 % for the white part. The flicker part is integrated from 1 Hz, which assumes the once-a-second recalibration that the controller does not do yet.
+
+Crossed corners were run once outside CI with `signoff sim` (`--at vdd=... --at temp=...` on the locked corners, and a scratch configuration with tt at resistors and capacitors high and low). The chain bench read an LSB of 21.4 ps and code 34 at ss with 1.98 V and 85 C, 21.2 ps and code 32 at ff with 1.62 V and 0 C, and 22.1 ps and code 32 at tt with resistors and capacitors at either end. The reference switch's off load stayed between 2.8 and 3.1 fF. The bias and start-up benches held every row there too (headroom at least 131 mV, unit currents 9.78 to 10.03 uA, start-up error at most 0.11 %, on the first revision 2 unit). Nothing failed, but code 34 is at the edge of the centre's 32 +/- 2.
 
 ## Cost
 
