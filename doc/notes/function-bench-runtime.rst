@@ -1,6 +1,9 @@
 Function bench past its time limit
 ==================================
 
+This note was written on the first cut. The revision 2 detector is slower
+still, as its last paragraph says.
+
 What failed
 -----------
 The function bench at tt ran past its 45-minute limit, and two runs at
@@ -20,3 +23,8 @@ The configuration uses chgtol=1e-15, which keeps the chain's LSB within
 0.08 ps of a 1 ps step, and the function bench now takes 25 to 30
 minutes a corner with a 60-minute limit. The detect bench runs one
 ngspice at a time, so sign-off's eight parallel runs stay near 18 GB.
+
+With the revision 2 cells (about twice the devices per element and the
+tap buffers doubled) one corner took over 45 CPU-minutes in the whole run
+of make test, past the 25-minute cap of one run, so the bench's limit is
+90 minutes and the overrun stands in the pending list (cpu_budget).

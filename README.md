@@ -13,7 +13,7 @@ Every delay that sets the code is a charge moved by a current mirrored from the 
 
 ## Results
 
-The figures below come from `signoff sim` runs of this revision on the schematic, one corner at a time, with the configuration's solver setting (`klu chgtol=1e-15`) unless a bench sets its own. No layout exists yet. "Limit" is the specification's or, for own rows, the design's budget. The mismatch figures come from the whole `make test` run named below the table.
+The figures below come from `signoff sim` runs of this revision on the schematic, one corner at a time, or from the whole `make test` of this revision in a fresh clone where the run column says so, with the configuration's solver setting (`klu chgtol=1e-15`) unless a bench sets its own. No layout exists yet, so every figure is schematic. "Limit" is the specification's or, for own rows, the design's budget. That whole run ended in SIGNOFF FAIL on the energy row alone; every other failing row is in `signoff/pending`.
 
 | row | figure | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|---|
@@ -26,22 +26,24 @@ The figures below come from `signoff sim` runs of this revision on the schematic
 | resolution | fF per code | 4 to 10 | 6.77 | 6.30 | 7.44 | sweep bench |
 | range_minus, range_plus | codes at 100 fF on L2 and on L1 | at least 1, at most 63 | 17, 47 | 16, 48 | 18, 45 | sweep bench (whole-detector points) |
 | sweep_composition (own) | composed against whole-detector skews | at most 0.25 LSB | 0.19 | 0.29 | 0.10 | sweep bench |
-| dnl, inl | largest DNL and INL | 0.7 and 2 codes | 0.05 and 0.08 without mismatch; 0.38 and 0.57 over samples 1 to 6 | | 0.03 and 0.07 without mismatch | detect bench |
-| alarm_40ff, quiet_12pct | margins over the jitter | at least 3 sigma | 18.6 and 13.2 without mismatch; 14.7 and 10.1 at worst over samples 1 to 6 | | 13.5 and 11.5 without mismatch | detect bench |
-| latch_offset (own) | sigma of the 64 decision offsets | at most 0.06 LSB | 0.067 to 0.085 over samples 1 to 6 | | | detect bench |
-| detect_composition (own) | composed against the whole detector at -12 % | at most 0.25 LSB | 0.18 without mismatch; 0.13 to 0.19 over samples 1 to 6 | | 0.10 without mismatch | detect bench |
-| detect_shift_error (own) | shifted chain times against the whole detector's | at most 0.5 ps | 3.8 ps without mismatch; 2.8 to 3.7 ps over samples 1 to 6 | | 2.1 ps without mismatch | detect bench |
-| centre_code (own) | unprobed code at 0 % imbalance | 30 to 34 | 32 without mismatch; 31 to 33 over samples 1 to 6 | | 32 without mismatch | detect bench |
-| jitter | rms skew between a detection and its baseline, estimate from .noise | | 3.86 ps | | 4.80 ps | detect bench |
+| dnl, inl | largest DNL and INL over samples 1 to 6 | 0.7 and 2 codes | 0.38 and 0.57 | 0.60 and 0.95 | 0.27 and 0.39 | detect bench, whole make test run |
+| alarm_40ff, quiet_12pct | smallest margins over the jitter, samples 1 to 6 | at least 3 sigma | 14.7 and 10.1 | 20.3 and 11.5 | 11.2 and 8.8 | detect bench, whole make test run |
+| latch_offset (own) | sigma of the 64 decision offsets, samples 1 to 6 | at most 0.06 LSB | 0.067 to 0.085 | 0.10 to 0.13 | 0.041 to 0.052 | detect bench, whole make test run |
+| detect_composition (own) | composed against the whole detector at -12 %, samples 1 to 6 | at most 0.25 LSB | 0.13 to 0.19 | 0.03 to 0.12 | 0.09 to 0.11 | detect bench, whole make test run |
+| detect_shift_error (own) | shifted chain times against the whole detector's, samples 1 to 6 | at most 0.5 ps | 2.8 to 3.7 ps | 0.54 to 2.5 ps | 1.7 to 2.5 ps | detect bench, whole make test run |
+| centre_code (own) | unprobed code at 0 % imbalance, samples 1 to 6 | 30 to 34 | 31 to 33 | 30 to 34 | 31 to 33 | detect bench, whole make test run |
+| jitter | rms skew between a detection and its baseline, estimate from .noise, samples 1 to 6 | | 3.3 to 4.3 ps | 2.8 to 3.5 ps | 4.2 to 5.3 ps | detect bench, whole make test run |
 | startup | largest unit-current error after power-up | at most 5 % | 0.10 % | 0.09 % | 0.19 % | startup bench |
 | bias_headroom (own) | smallest vds above vdsat in the mirror | at least 50 mV | 145 mV | 95 mV | 164 mV | bias bench |
 | bias_unit_n, bias_unit_pd (own) | unit currents | 9.5 to 10.5 uA | 10.14, 9.92 | 10.02, 9.70 | 10.21, 10.07 | bias bench |
-| bias_vbn_move (own) | vbn gate to source over a race | at most 1 mV | 5.0 mV | | | bias race bench |
+| bias_vbn_move (own) | vbn gate to source over a race | at most 1 mV | 5.0 mV | 3.6 to 6.7 mV over the corners | | bias race bench, whole make test run |
 | reference_off_load (own) | open switch load on a line | at most 8 fF | 3.0 fF | 3.2 fF | 3.0 fF | ref_switch bench |
+| function_typical, function_corners | right decisions of 3 | at least 3 | 3 | 3 | 3 | function bench, whole make test run |
+| energy | supply energy of one detection slot | at most 25 pJ | 30.4 pJ (missed) | | | function bench, whole make test run |
 
-The mismatch figures at tt come from a whole `make test` in a fresh clone of this revision, stopped after its tt detect samples, and the ss_cold and ff_hot mismatch figures are in the CI log. In that run three of the first four ss_cold samples stopped, each on one or two latches of the latch search still resolving at capture; the search now reads such a latch by the side of half supply that it has reached.
+The mismatch figures come from the whole `make test` of this revision in a fresh clone. In an earlier whole run three of the first four ss_cold samples stopped, each on one or two latches of the latch search still resolving at capture; the search now reads such a latch by the side of half supply that it has reached, and every sample ran.
 
-The function bench (reset, calibration, unprobed, 40 fF on L1, 40 fF on L2, with the controller through d_cosim) and the energy per detection were not completed in a `signoff sim` run of this revision before CI: each corner takes over 40 CPU-minutes. Their figures are in the CI log.
+The function bench (reset, calibration, unprobed, 40 fF on L1, 40 fF on L2, with the controller through d_cosim) ran in the whole `make test` of this revision in a fresh clone. It calibrated to b = 32 at every corner, read 32 unprobed, 38, 38 and 37 with 40 fF on L1 and 26, 25 and 26 with 40 fF on L2 at tt, ss_cold and ff_hot, and made all three decisions right at each corner. Its energy per detection slot was 30.4 pJ at tt, against the specification's 25 pJ, which the first cut met at 19.5 pJ (21.9 pJ at ss_cold, 49.7 pJ at ff_hot). The revision's larger elements, taps and latches, sized for matching, cost this energy, so the energy row now fails and this revision must not be released until the elements are cut back.
 
 The step check (`make bench-chain_step`) compared the chain at tt against a 1 ps step. The chain bench's 100 ps largest step moved the LSB by -0.30 % and the skew at stage 32, which times a code transition, by -12.9 % of an LSB. The composed benches' 10 ps step moved them by -0.24 % and +4.3 % of an LSB. The aim is 1 % of an LSB, so this stays open.
 
@@ -51,7 +53,20 @@ Crossed corners were run once outside CI with `signoff sim` (`--at vdd=... --at 
 
 ## Cost
 
-CPU_TABLE
+The whole `make test` of this revision in a fresh clone with an empty HOME (`.ci/run`, 8 cores) took 65 minutes and 484 CPU-minutes by the shell's own count, against the 200 CPU-minutes that a 2-core CI machine can afford. The table sums each bench's runs from the start and end times of their run folders; every run is one single-threaded ngspice at a time, and eight ran side by side, so the minutes hold some waiting on a shared core.
+
+| bench | runs | minutes |
+|---|---|---|
+| detect | 18 | 264 |
+| function | 3 | 175 |
+| sweep | 3 | 26 |
+| stage | 33 | 11 |
+| flow | 1 | 7 |
+| chain (and its planted fault) | 3 + 3 | 6 + 2 |
+| bias_race | 3 | 5 |
+| logic, bias, startup, ref_switch | 10 | 1 |
+
+A detect sample takes about 15 minutes, of which the latch search is 9 to 12, and a function corner about 58. Both overrun the plan, and the overrun stands in the pending list (cpu_budget).
 
 ## Use
 
