@@ -20,9 +20,13 @@ row before the whole run, because the function bench takes over
 
 Fix
 ---
-Open. The energy row fails in CI. The next step is an energy figure from
-a short bench (one race of the whole detector, as the bias race bench
-runs) for each sizing, so that matching and energy are traded with a
-figure each: the 10, 8 and 6 unit elements with the smaller plain
-inverter met the LSB and centre rows with a stage LSB spread of 0.133
-against 0.12.
+Open. The energy row fails in CI. The bias race bench, given a supply
+charge measure in a scratch copy (not committed), read the rising race
+alone (0.9 to 19 ns, before the return edge) at tt: 21.2 pJ with the
+present sizing and 16.6 pJ with 10, 8 and 6 unit elements, the first plain
+inverter (n 2.6 um, p 3.3 um), a switch of w=1 and the first taps and
+latch. Scaled by the present slot's 30.4 pJ against its 21.2 pJ race, the
+smaller sizing comes to about 24 pJ a slot, just inside the limit, and its
+stage LSB spread was 0.133 against 0.12. The next step is to trade
+matching and energy with such a one-race figure for each sizing before
+the next whole run.
