@@ -41,18 +41,18 @@ xdut vdd 0 edge fire ibias l1_out l1_in l2_out l2_in ref1 ref2 q1 q2 q3 q4 q5 q6
 
 * CONTROLLER BUFFERS
 * Kit buffers stand between the bridges and the macro, so no bridge drives or loads it.
-* The bridges read the buffer outputs inside the load block by their flat names.
-xloads q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 q63 q64 done gated vdl 0 bench_loads
+* The bridges read the buffer outputs at the load block's output ports.
+xloads q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 q63 q64 done gated qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 qb16 qb17 qb18 qb19 qb20 qb21 qb22 qb23 qb24 qb25 qb26 qb27 qb28 qb29 qb30 qb31 qb32 qb33 qb34 qb35 qb36 qb37 qb38 qb39 qb40 qb41 qb42 qb43 qb44 qb45 qb46 qb47 qb48 qb49 qb50 qb51 qb52 qb53 qb54 qb55 qb56 qb57 qb58 qb59 qb60 qb61 qb62 qb63 qb64 doned seend vdl 0 bench_loads_out
 xbfire fire_a 0 0 vdl vdl fire sky130_fd_sc_hd__buf_2
 xbref1 ref1_a 0 0 vdl vdl ref1 sky130_fd_sc_hd__buf_2
 xbref2 ref2_a 0 0 vdl vdl ref2 sky130_fd_sc_hd__buf_2
 
 * BRIDGES
-aadc [clk_a rst_a cal_a det_a xloads.seend xloads.doned
-+ xloads.qd1 xloads.qd2 xloads.qd3 xloads.qd4 xloads.qd5 xloads.qd6 xloads.qd7 xloads.qd8 xloads.qd9 xloads.qd10 xloads.qd11 xloads.qd12 xloads.qd13 xloads.qd14 xloads.qd15 xloads.qd16
-+ xloads.qd17 xloads.qd18 xloads.qd19 xloads.qd20 xloads.qd21 xloads.qd22 xloads.qd23 xloads.qd24 xloads.qd25 xloads.qd26 xloads.qd27 xloads.qd28 xloads.qd29 xloads.qd30 xloads.qd31 xloads.qd32
-+ xloads.qd33 xloads.qd34 xloads.qd35 xloads.qd36 xloads.qd37 xloads.qd38 xloads.qd39 xloads.qd40 xloads.qd41 xloads.qd42 xloads.qd43 xloads.qd44 xloads.qd45 xloads.qd46 xloads.qd47 xloads.qd48
-+ xloads.qd49 xloads.qd50 xloads.qd51 xloads.qd52 xloads.qd53 xloads.qd54 xloads.qd55 xloads.qd56 xloads.qd57 xloads.qd58 xloads.qd59 xloads.qd60 xloads.qd61 xloads.qd62 xloads.qd63 xloads.qd64
+aadc [clk_a rst_a cal_a det_a seend doned
++ qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 qb16
++ qb17 qb18 qb19 qb20 qb21 qb22 qb23 qb24 qb25 qb26 qb27 qb28 qb29 qb30 qb31 qb32
++ qb33 qb34 qb35 qb36 qb37 qb38 qb39 qb40 qb41 qb42 qb43 qb44 qb45 qb46 qb47 qb48
++ qb49 qb50 qb51 qb52 qb53 qb54 qb55 qb56 qb57 qb58 qb59 qb60 qb61 qb62 qb63 qb64
 + ] [clk rst_n cal_req det_req edge_seen done_d
 + q_d1 q_d2 q_d3 q_d4 q_d5 q_d6 q_d7 q_d8 q_d9 q_d10 q_d11 q_d12 q_d13 q_d14 q_d15 q_d16
 + q_d17 q_d18 q_d19 q_d20 q_d21 q_d22 q_d23 q_d24 q_d25 q_d26 q_d27 q_d28 q_d29 q_d30 q_d31 q_d32
@@ -144,10 +144,18 @@ echo "calibrated = $&calibrated"
 echo "right_decisions = $&right_decisions"
 
 * ENERGY
-* Supply energy of the unprobed detection slot, 170 to 200 ns, bias included
-meas tran charge integ i(vsup) from=170n to=200n
-let energy_pj = (-charge + 10u*30n)*supply*1e12
+* Supply energy of the unprobed detection in slot 5 (170 to 200 ns), bias
+* included. The return edge at 191 ns sends a reset wave down the chain that
+* runs on into slot 6, which is not fired, so the charge is taken from 170 to
+* 230 ns and slot 6's quiet current (222 to 230 ns) is taken off for 30 ns.
+* That leaves the whole race and reset wave and one slot of bias. The bench's
+* own reference branch draws 10 uA from the same supply and is taken off too.
+meas tran charge integ i(vsup) from=170n to=230n
+meas tran quiet avg i(vsup) from=222n to=230n
+let energy_pj = (-charge + quiet*30n - 10u*30n)*supply*1e12
+let quiet_ua = -quiet*1e6
 echo "energy_pj = $&energy_pj"
+echo "quiet_ua = $&quiet_ua"
 .endc
 
 .include fixture.sp

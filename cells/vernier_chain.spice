@@ -89,32 +89,35 @@ XND3 done doneb vss_4 vss_4 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 * RAIL ESTIMATE
 * Stages sit side by side at a 12 um pitch, so the array is about 800 um
 * long. Each segment stands for 17 stages (about 200 um) of vbn on 0.5 um
-* met2 and of vdd and vss on 3 um met3.
+* met2 and of vdd and vss on 3 um met3. The vdd and vss rails are strapped
+* to the macro's met4 grid at the middle of every segment (1.6 ohm of met3
+* to the segment's far end, 0.2 ohm of vias and strap). Fed from one end
+* the race current lifted vss along the chain and moved the starve bias by
+* 5 mV gate to source.
 Rvbn1 vbn vbn_1 50
 Cvbn1 vbn_1 vss_1 16f
-Rvdd1 vdd vdd_1 3.2
-Rvss1 vss vss_1 3.2
+Rvdd1 vdd vdd_1 1.8
+Rvss1 vss vss_1 1.8
 Crail1 vdd_1 vss_1 40f
 Rvbn2 vbn_1 vbn_2 50
 Cvbn2 vbn_2 vss_2 16f
-Rvdd2 vdd_1 vdd_2 3.2
-Rvss2 vss_1 vss_2 3.2
+Rvdd2 vdd vdd_2 1.8
+Rvss2 vss vss_2 1.8
 Crail2 vdd_2 vss_2 40f
 Rvbn3 vbn_2 vbn_3 50
 Cvbn3 vbn_3 vss_3 16f
-Rvdd3 vdd_2 vdd_3 3.2
-Rvss3 vss_2 vss_3 3.2
+Rvdd3 vdd vdd_3 1.8
+Rvss3 vss vss_3 1.8
 Crail3 vdd_3 vss_3 40f
 Rvbn4 vbn_3 vbn_4 50
 Cvbn4 vbn_4 vss_4 16f
-Rvdd4 vdd_3 vdd_4 3.2
-Rvss4 vss_3 vss_4 3.2
+Rvdd4 vdd vdd_4 1.8
+Rvss4 vss vss_4 1.8
 Crail4 vdd_4 vss_4 40f
 
 * VBN DECOUPLING
-* Every element's starve devices leave triode at its race edge, and their
-* gate-drain charge lifts vbn by about 6 mV over a race with the mirror's
-* own 5 pF. About 15 pF on each segment holds it within 1 mV.
+* About 15 pF on each segment, put in against the 5 to 7 mV that vbn moves
+* over a race. It did not reduce the move, whose cause is still open.
 XDC1 vss_1 vbn_1 vss_1 vss_1 sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=45
 XDC2 vss_2 vbn_2 vss_2 vss_2 sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=45
 XDC3 vss_3 vbn_3 vss_3 vss_3 sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=45

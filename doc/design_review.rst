@@ -107,8 +107,8 @@ Where a run is not built yet, the case stands in ``signoff/pending``.
      - blocker
      - Starve devices at the rail and the switch beside the switched node,
        with the node between them at most a quarter of the switched node.
-     - bias race bench (vbn move over a whole race, every corner), 5 mV
-       at tt against 1 mV, pending
+     - bias race bench (vbn move over a whole race, every corner), 1.6 mV
+       at tt against 1 mV with the rails strapped at every segment, pending
    * - 13
      - Whole-detector transients for function, sweep, drift and detect
        came to 240 to 300 CPU-minutes before flow and layout, past what a

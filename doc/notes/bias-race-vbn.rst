@@ -11,18 +11,26 @@ mirror's output, against the 1 mV that the plan allows. It rises by about
 
 Cause
 -----
-Not settled. The move is the same at both ends of the chain, so it is not
-the rail's resistance. Adding about 60 pF of MOS decoupling along the
-chain's vbn rail (four segments of 15 pF) did not reduce it: the move at
-the mirror's output grew to 6.9 mV, and read gate to source on each
-segment it was 5.0 mV. A charge pumped in by the starve devices' gate-drain
-capacitance would have fallen about sixfold with that capacitance, so the
-drift is more likely a current that the mirror's cascode branch or the
-chain's own supply current sets while the race runs.
+Mostly the chain's rails. In the first estimate the vdd and vss rails were
+fed from one end through four 3.2 ohm segments, so the race current lifted
+each segment's vss by several mV against the mirror's vss. The added
+decoupling ties vbn to the local vss only in part, because the four
+segments' vbn are joined by 50 ohm while their vss move apart as the race
+passes. With the rail resistors at 1 mohm the move fell to 1.3 mV gate to
+source at tt, and with the decoupling removed it rose to 11.2 mV, which
+settled the cause. The earlier reading that the move was alike at both ends
+of the chain came from the root of vbn, not from gate to source.
 
 Fix
 ---
-Open, and listed in the pending list. The next step is a transient of the
-mirror alone with a current step on vbn, to see which branch moves, and a
-race with ideal supplies inside the chain. The added decoupling is still in
-the chain, and goes if the cause turns out to lie elsewhere.
+The rails are now strapped to the macro's met4 grid at the middle of every
+segment (1.8 ohm from the grid to each segment's rail in the estimate), which
+the drawn chain must follow. The bias race bench then read 1.6, 1.1 and
+2.3 mV gate to source at tt, ss_cold and ff_hot in signoff sim runs, against 5.0, 3.6 and
+6.7 mV before, and the chain bench's LSB and code did not change (22.2,
+22.2 and 25.2 ps, code 32). That is still over the 1 mV of the design's
+budget, so the row stays in the pending list. The 1.3 mV left with ideal
+rails has no settled cause yet. It is not the line receivers (on an ideal
+bias of their own it stayed 1.3 mV) and hardly the decoupling (doubled to
+30 pF a segment with the strapped rails, 1.4 mV at tt). The decoupling
+stays.

@@ -23,6 +23,13 @@ crossing (pfet 2.1 um against nfet 0.7 um) changed nothing (3.85 ps, 0.128 LSB, 
 
 Fix
 ---
-Open. The next tries are a latch with four times the gate area and a
-faster tap output, and a sharper chain node, which needs a larger share
-of the element delay in the ramp (see the note on the starve unit).
+Open. Doubling the taps and the latch and the switch (w=2) brought it to
+0.068 LSB over the stage bench's 30 samples, the sizing in use.
+
+Later stage bench runs at tt (30 samples each, outside CI) show where the
+rest comes from. The latch at w=1.4 in place of 2 read 0.069 LSB, and the
+tap's second inverter halved read 0.094, but the tap's first inverter
+shrunk to p 1.4 um and n 0.5 um read 0.244. The first tap inverter sets
+most of the offset. With no tap buffers at all, the latch on the chain
+nodes, it read 0.048 LSB, but that chain lost its centre over the corners
+(the note on energy per detection has the figures), so the taps stay.

@@ -9,7 +9,7 @@ edge ─►[edge_gate]─┬─►[line_driver 1]─ l1_out ══ L1 ══ l1_
                        [ref_switch 2]        ibias 10 uA ─►[bias_mirror]── vbn to receivers and chain, vbpd to the drivers alone
 ```
 
-Every delay that sets the code is a charge moved by a current mirrored from the 10 uA bias. Each chain element is a starved inverter, whose starve device sits at vss and whose switch sits beside the switched node, followed by a plain inverter that gives the chain node a sharp edge. The fast, slow and lag elements differ only in their count of N units (15, 12 and 9 fingers of w=0.42 l=1 at 10 uA each). The initial delay is a Vernier pre-chain of twelve lag elements on the L1 path against twelve fast elements on the L2 path, so it holds the L1 edge back by about 32 LSB at every corner. The line drivers charge their lines through 26 P units on vbpd, a mirror branch of its own. Capacitance on L1 raises the code and capacitance on L2 lowers it, and balanced lines give code 32.
+Every delay that sets the code is a charge moved by a current mirrored from the 10 uA bias. Each chain element is a starved inverter, whose starve device sits at vss and whose switch sits beside the switched node, followed by a plain inverter that gives the chain node a sharp edge. The fast, slow and lag elements differ only in their count of N units (15, 12 and 9 fingers of w=0.42 l=1 at 10 uA each). The initial delay is a Vernier pre-chain of twelve lag elements on the L1 path against twelve fast elements on the L2 path, so it holds the L1 edge back by about 32 LSB at every corner. The line drivers charge their lines through 26 P units on vbpd, a mirror branch of its own. Capacitance on L1 raises the code and capacitance on L2 lowers it, and balanced lines give code 32. The chain's vdd and vss rails must be strapped to the macro's met4 grid at least every 17 stages (about 200 um); fed from one end, the race current moves the starve bias by 5 mV.
 
 ## Results
 
@@ -43,13 +43,15 @@ The figures below come from `signoff sim` runs of this revision on the schematic
 
 The mismatch figures come from the whole `make test` of this revision in a fresh clone. In an earlier whole run three of the first four ss_cold samples stopped, each on one or two latches of the latch search still resolving at capture; the search now reads such a latch by the side of half supply that it has reached, and every sample ran.
 
-The function bench (reset, calibration, unprobed, 40 fF on L1, 40 fF on L2, with the controller through d_cosim) ran in the whole `make test` of this revision in a fresh clone. It calibrated to b = 32 at every corner, read 32 unprobed, 38, 38 and 37 with 40 fF on L1 and 26, 25 and 26 with 40 fF on L2 at tt, ss_cold and ff_hot, and made all three decisions right at each corner. Its energy per detection slot was 30.4 pJ at tt, against the specification's 25 pJ, which the first cut met at 19.5 pJ (21.9 pJ at ss_cold, 49.7 pJ at ff_hot). The revision's larger elements, taps and latches, sized for matching, cost this energy, so the energy row now fails and this revision must not be released until the elements are cut back.
+The function bench (reset, calibration, unprobed, 40 fF on L1, 40 fF on L2, with the controller through d_cosim) ran in the whole `make test` of this revision in a fresh clone. @FUNCTION@
+
+The energy row reads the whole unprobed detection: the race, the reset wave that the return edge sends down the chain, which ends in the next slot, and one slot of bias. The first cut's 19.5 pJ and the 30.4 pJ of the first whole run of this revision were read over the 30 ns slot alone, which left out the end of the reset wave. No sizing of this element, tap buffer and latch meets both the energy and the matching rows: the sizings tried and their figures are in the note on energy per detection, and the row stands in the pending list. This revision must not be released until the energy is met.
 
 The step check (`make bench-chain_step`) compared the chain at tt against a 1 ps step. The chain bench's 100 ps largest step moved the LSB by -0.30 % and the skew at stage 32, which times a code transition, by -12.9 % of an LSB. The composed benches' 10 ps step moved them by -0.24 % and +4.3 % of an LSB. The aim is 1 % of an LSB, so this stays open.
 
 `make jitter-check` ran 16 fast elements with seeded noise currents sized from .noise: the estimate was 0.706 ps and the transient gave 0.845 ps, a ratio of 1.20, so the estimate held within 30 % for the white part. The flicker part is integrated from 1 Hz, which assumes the once-a-second recalibration that the controller does not do yet.
 
-Crossed corners were run once outside CI with `signoff sim` (`--at vdd=... --at temp=...` on the locked corners, and a scratch configuration with tt at resistors and capacitors high and low). The chain bench read an LSB of 21.4 ps and code 34 at ss with 1.98 V and 85 C, 21.2 ps and code 32 at ff with 1.62 V and 0 C, and 22.1 ps and code 32 at tt with resistors and capacitors at either end. The reference switch's off load stayed between 2.8 and 3.1 fF. The bias and start-up benches held every row there too (headroom at least 131 mV, unit currents 9.78 to 10.03 uA, start-up error at most 0.11 %, on the first revision 2 unit). Nothing failed, but code 34 is at the edge of the centre's 32 +/- 2.
+Crossed corners were run once outside CI with `signoff sim` (`--at vdd=... --at temp=...` on the locked corners, and a scratch configuration with tt at resistors and capacitors high and low). The chain bench read an LSB of 21.4 ps and code 34 at ss with 1.98 V and 85 C, 21.2 ps and code 32 at ff with 1.62 V and 0 C, and 22.1 ps and code 32 at tt with resistors and capacitors at either end. The reference switch's off load stayed between 2.8 and 3.1 fF. The bias and start-up benches held every row there too (headroom at least 131 mV, unit currents 9.78 to 10.03 uA, start-up error at most 0.11 %, on the first revision 2 unit). With the chain's rails strapped at every segment, the sweep bench then read 6.28 fF per code, end codes 17 and 49, code 33 unprobed and a composition error of 0.20 LSB at ss with 1.98 V and 85 C, and 6.82 fF per code, 17 and 46, code 32 and 0.21 LSB at ff with 1.62 V and 0 C. The bias race bench read 2.1 and 1.4 mV there, over its 1 mV as at the locked corners. Nothing else failed, but code 34 in the chain bench is at the edge of the centre's 32 +/- 2. The detect and function benches were not run at crossed corners.
 
 ## Cost
 
