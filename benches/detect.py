@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import resource
 import sys
 import time
 
@@ -57,8 +58,7 @@ def latch_commands(skew_ps, vdd):
     """Commands for one transient with the slow edge of latch k late by skew_ps[k]."""
     half, capture = f"{vdd / 2:g}", seconds(LATCH_EDGE_AT + LATCH_CAPTURE_AFTER)
     stop = seconds(LATCH_EDGE_AT + LATCH_CAPTURE_AFTER + 10e-12)
-    lines = [f"alter vslow{stage} pulse = [ 0 {vdd:g} {LATCH_EDGE_AT + skew * 1e-12:.9g} 50p 50p 5n 10n ]"
-             for stage, skew in enumerate(skew_ps, start=1)]
+    lines = [f"alter vslow{stage} dc = {skew:.9g}" for stage, skew in enumerate(skew_ps, start=1)]
     lines += ["echo state latch", f"tran {seconds(cp.PRINT_STEP)} {stop} 0 {seconds(cp.LARGEST_STEP)}"]
     for stage in range(1, STAGES + 1):
         lines += [f"meas tran f{stage} when v(xcell{stage}.f)={half} rise=1",
@@ -131,15 +131,17 @@ def latch_offsets(session, vdd):
 def run_latches(bench):
     text = fill(deck("latch_array.sp"), {"HEADER": bench["header"], "NETLIST": bench["netlist"],
                                          "ROOT": ROOT, "EDGE_AT": seconds(LATCH_EDGE_AT)})
+    started, used = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
     session = Session(bench["dir"], "detect_latches", text)
-    started = time.monotonic()
     try:
         found = latch_offsets(session, bench["vdd"])
     except BaseException:
         session.abort()
         raise
     session.close()
-    print(f"# detect_latches ran in {time.monotonic() - started:.0f} s", flush=True)
+    done = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = done.ru_utime + done.ru_stime - used.ru_utime - used.ru_stime
+    print(f"# detect_latches ran in {time.monotonic() - started:.0f} s, {cpu:.0f} s of CPU", flush=True)
     return found
 
 

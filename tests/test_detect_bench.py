@@ -159,8 +159,8 @@ def test_latch_skew_delays_the_slow_edge():
     skews = np.zeros(64)
     skews[2], skews[3] = 5.0, -2.5
     lines = detect.latch_commands(skews, 1.8)
-    assert "alter vslow3 pulse = [ 0 1.8 1.05e-10 50p 50p 5n 10n ]" in lines
-    assert "alter vslow4 pulse = [ 0 1.8 9.75e-11 50p 50p 5n 10n ]" in lines
+    assert "alter vslow3 dc = 5" in lines
+    assert "alter vslow4 dc = -2.5" in lines
     assert "meas tran q64 find v(q64) at=1.1e-09" in lines
 
 
@@ -176,7 +176,7 @@ class FakeLatches:
         for line in lines:
             words = line.split()
             if words[:1] == ["alter"]:
-                source[int(words[1][len("vslow"):]) - 1] = (float(words[7]) - detect.LATCH_EDGE_AT) * 1e12
+                source[int(words[1][len("vslow"):]) - 1] = float(words[4])
         tap = source + self.driver
         rows = ["state latch"]
         for stage in range(64):
