@@ -120,7 +120,7 @@ Where a run is not built yet, the case stands in ``signoff/pending``.
        tap-output times at one reference skew, and check the composition
        against a few whole-detector states of their own.
      - CPU table in the README from the CI log, composition error rows;
-       the latch search and the function bench still overrun, pending
+       the function bench still overruns, pending
    * - 14
      - With T = 3 and a centre that wanders 2 codes over supply and
        temperature, a calibration at one end of the range and a detection

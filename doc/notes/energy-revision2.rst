@@ -14,7 +14,8 @@ stage about 13 ns later, in the next slot. The energy line also added the
 bench's own 10 uA reference branch where it meant to take it off. The
 function bench now integrates from 170 to 230 ns (slot 6 is not fired),
 takes off slot 6's quiet current for 30 ns and the reference branch, and so
-reads the whole race, the whole reset wave and one slot of bias.
+reads the whole race, the whole reset wave and one slot of bias. In the
+whole make test in a fresh clone after that change it read 36.6 pJ at tt.
 
 Where the energy goes
 ---------------------

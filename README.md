@@ -13,62 +13,62 @@ Every delay that sets the code is a charge moved by a current mirrored from the 
 
 ## Results
 
-The figures below come from `signoff sim` runs of this revision on the schematic, one corner at a time, or from the whole `make test` of this revision in a fresh clone where the run column says so, with the configuration's solver setting (`klu chgtol=1e-15`) unless a bench sets its own. No layout exists yet, so every figure is schematic. "Limit" is the specification's or, for own rows, the design's budget. That whole run ended in SIGNOFF FAIL on the energy row alone; every other failing row is in `signoff/pending`.
+The figures below come from the whole `make test` of this revision in a fresh clone (`.ci/run`, 8 cores) on the schematic, with the configuration's solver setting (`klu chgtol=1e-15`) unless a bench sets its own; other runs are named where they are used. No layout exists yet, so every figure is schematic. "Limit" is the specification's or, for own rows, the design's budget. That run ended in SIGNOFF OPEN: every failing row is in `signoff/pending`.
 
-| row | figure | limit | tt | ss_cold | ff_hot | run |
+| row | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| chain_lsb (own) | mean LSB of the chain | 20 to 30 ps | 22.2 ps | 22.3 ps | 25.2 ps | chain bench |
-| centre (chain bench) | code with equal chain inputs | 32 +/- 2 | 32 | 32 | 32 | chain bench |
-| done | chain decided after the edge | at most 16 ns | 10.8 ns | 14.2 ns | 9.6 ns | chain bench |
-| stage_lsb (own) | LSB of one stage | 20 to 30 ps | 23.9 ps | | | stage bench |
-| stage_lsb_spread (own) | sigma over mean of the stage LSB, 30 samples | at most 0.12 | 0.090 | | | stage bench |
-| decision_offset (own) | sigma of the tap and latch offset, 30 samples | at most 0.06 LSB | 0.068 LSB | | | stage bench |
-| resolution | fF per code | 4 to 10 | 6.77 | 6.30 | 7.44 | sweep bench |
-| range_minus, range_plus | codes at 100 fF on L2 and on L1 | at least 1, at most 63 | 17, 47 | 16, 48 | 18, 45 | sweep bench (whole-detector points) |
-| sweep_composition (own) | composed against whole-detector skews | at most 0.25 LSB | 0.19 | 0.29 | 0.10 | sweep bench |
-| dnl, inl | largest DNL and INL over samples 1 to 6 | 0.7 and 2 codes | 0.38 and 0.57 | 0.60 and 0.95 | 0.27 and 0.39 | detect bench, whole make test run |
-| alarm_40ff, quiet_12pct | smallest margins over the jitter, samples 1 to 6 | at least 3 sigma | 14.7 and 10.1 | 20.3 and 11.5 | 11.2 and 8.8 | detect bench, whole make test run |
-| latch_offset (own) | sigma of the 64 decision offsets, samples 1 to 6 | at most 0.06 LSB | 0.067 to 0.085 | 0.10 to 0.13 | 0.041 to 0.052 | detect bench, whole make test run |
-| detect_composition (own) | composed against the whole detector at -12 %, samples 1 to 6 | at most 0.25 LSB | 0.13 to 0.19 | 0.03 to 0.12 | 0.09 to 0.11 | detect bench, whole make test run |
-| detect_shift_error (own) | shifted chain times against the whole detector's, samples 1 to 6 | at most 0.5 ps | 2.8 to 3.7 ps | 0.54 to 2.5 ps | 1.7 to 2.5 ps | detect bench, whole make test run |
-| centre_code (own) | unprobed code at 0 % imbalance, samples 1 to 6 | 30 to 34 | 31 to 33 | 30 to 34 | 31 to 33 | detect bench, whole make test run |
-| jitter | rms skew between a detection and its baseline, estimate from .noise, samples 1 to 6 | | 3.3 to 4.3 ps | 2.8 to 3.5 ps | 4.2 to 5.3 ps | detect bench, whole make test run |
-| startup | largest unit-current error after power-up | at most 5 % | 0.10 % | 0.09 % | 0.19 % | startup bench |
-| bias_headroom (own) | smallest vds above vdsat in the mirror | at least 50 mV | 145 mV | 95 mV | 164 mV | bias bench |
-| bias_unit_n, bias_unit_pd (own) | unit currents | 9.5 to 10.5 uA | 10.14, 9.92 | 10.02, 9.70 | 10.21, 10.07 | bias bench |
-| bias_vbn_move (own) | vbn gate to source over a race | at most 1 mV | 5.0 mV | 3.6 to 6.7 mV over the corners | | bias race bench, whole make test run |
-| reference_off_load (own) | open switch load on a line | at most 8 fF | 3.0 fF | 3.2 fF | 3.0 fF | ref_switch bench |
-| function_typical, function_corners | right decisions of 3 | at least 3 | 3 | 3 | 3 | function bench, whole make test run |
-| energy | supply energy of one detection slot | at most 25 pJ | 30.4 pJ (missed) | | | function bench, whole make test run |
+| chain_lsb (own) | mean LSB of the chain | 20 to 30 ps | 22.2 ps | 22.2 ps | 25.2 ps | chain |
+| centre (chain bench) | code with equal chain inputs | 32 +/- 2 | 32 | 32 | 32 | chain |
+| done | chain decided after the edge | at most 16 ns | 10.8 ns | 14.1 ns | 9.5 ns | chain |
+| stage_lsb (own) | LSB of one stage | 20 to 30 ps | 23.9 ps | | | stage |
+| stage_lsb_spread (own) | sigma over mean of the stage LSB, 30 samples | at most 0.12 | 0.090 | | | stage |
+| decision_offset (own) | sigma of the tap and latch offset, 30 samples | at most 0.06 LSB | 0.068 LSB (missed) | | | stage |
+| resolution | fF per code | 4 to 10 | 6.80 | 6.26 | 7.50 | sweep |
+| range_minus, range_plus | codes at 100 fF on L2 and on L1 | at least 1, at most 63 | 17, 46 | 16, 48 | 18, 45 | sweep (whole-detector points) |
+| sweep_composition (own) | composed against whole-detector skews | at most 0.25 LSB | 0.20 | 0.24 | 0.17 | sweep |
+| dnl, inl | largest DNL and INL over samples 1 to 6 | 0.7 and 2 codes | 0.38 and 0.55 | 0.59 and 0.98 | 0.25 and 0.43 | detect |
+| alarm_40ff, quiet_12pct | smallest margins over the jitter, samples 1 to 6 | at least 3 sigma | 14.9 and 10.5 | 20.7 and 11.9 | 11.3 and 10.8 | detect |
+| latch_offset (own) | sigma of the 64 decision offsets, samples 1 to 6 | at most 0.06 LSB | 0.063 to 0.083 (missed) | 0.10 to 0.13 (missed) | 0.040 to 0.052 | detect |
+| detect_composition (own) | composed against the whole detector at -12 %, samples 1 to 6 | at most 0.25 LSB | 0.15 to 0.20 | 0.01 to 0.10 | 0.17 to 0.20 | detect |
+| detect_shift_error (own) | shifted chain times against the whole detector's, samples 1 to 6 | at most 0.5 ps | 3.1 to 4.1 ps (missed) | 0.14 to 2.0 ps (missed) | 3.8 to 4.6 ps (missed) | detect |
+| centre_code (own) | unprobed code at 0 % imbalance, samples 1 to 6 | 30 to 34 | 30 to 33 | 30 to 34 | 30 to 33 | detect |
+| jitter | rms skew between a detection and its baseline, estimate from .noise, samples 1 to 6 | | 3.3 to 4.3 ps | 2.8 to 3.5 ps | 4.2 to 5.3 ps | detect |
+| startup | largest unit-current error after power-up | at most 5 % | 0.10 % | 0.09 % | 0.19 % | startup |
+| bias_headroom (own) | smallest vds above vdsat in the mirror | at least 50 mV | 145 mV | 95 mV | 164 mV | bias |
+| bias_unit_n, bias_unit_pd (own) | unit currents | 9.5 to 10.5 uA | 10.14, 9.92 | 10.02, 9.70 | 10.21, 10.07 | bias |
+| bias_vbn_move (own) | vbn gate to source over a race | at most 1 mV | 1.6 mV (missed) | 1.1 mV (missed) | 2.3 mV (missed) | bias_race |
+| reference_off_load (own) | open switch load on a line | at most 8 fF | 2.99 fF | 3.16 fF | 3.03 fF | ref_switch |
+| function_typical, function_corners | right decisions of 3 | at least 3 | 3 | 3 | 3 | function |
+| energy | supply energy of one whole detection | at most 25 pJ | 36.6 pJ (missed) | | | function |
 
-The mismatch figures come from the whole `make test` of this revision in a fresh clone. In an earlier whole run three of the first four ss_cold samples stopped, each on one or two latches of the latch search still resolving at capture; the search now reads such a latch by the side of half supply that it has reached, and every sample ran.
+In an earlier whole run three of the first four ss_cold samples stopped, each on one or two latches of the latch search still resolving at capture; the search now reads such a latch by the side of half supply that it has reached, and every sample ran.
 
-The function bench (reset, calibration, unprobed, 40 fF on L1, 40 fF on L2, with the controller through d_cosim) ran in the whole `make test` of this revision in a fresh clone. @FUNCTION@
+The function bench (reset, calibration, unprobed, 40 fF on L1, 40 fF on L2, with the controller through d_cosim) ran in the whole `make test` of this revision in a fresh clone. It calibrated to b = 32 at every corner, read 32 unprobed, 38, 38 and 37 with 40 fF on L1 and 26, 25 and 26 with 40 fF on L2 at tt, ss_cold and ff_hot, and made all three decisions right at each corner. A whole detection took 36.6 pJ at tt (29.0 pJ at ss_cold and 54.2 pJ at ff_hot, where the row does not apply).
 
 The energy row reads the whole unprobed detection: the race, the reset wave that the return edge sends down the chain, which ends in the next slot, and one slot of bias. The first cut's 19.5 pJ and the 30.4 pJ of the first whole run of this revision were read over the 30 ns slot alone, which left out the end of the reset wave. No sizing of this element, tap buffer and latch meets both the energy and the matching rows: the sizings tried and their figures are in the note on energy per detection, and the row stands in the pending list. This revision must not be released until the energy is met.
 
-The step check (`make bench-chain_step`) compared the chain at tt against a 1 ps step. The chain bench's 100 ps largest step moved the LSB by -0.30 % and the skew at stage 32, which times a code transition, by -12.9 % of an LSB. The composed benches' 10 ps step moved them by -0.24 % and +4.3 % of an LSB. The aim is 1 % of an LSB, so this stays open.
+The step check (`make bench-chain_step`) compared the chain at tt against a 1 ps step, in the previous session, before the chain's rails were strapped. The chain bench's 100 ps largest step moved the LSB by -0.30 % and the skew at stage 32, which times a code transition, by -12.9 % of an LSB. The composed benches' 10 ps step moved them by -0.24 % and +4.3 % of an LSB. The aim is 1 % of an LSB, so this stays open.
 
 `make jitter-check` ran 16 fast elements with seeded noise currents sized from .noise: the estimate was 0.706 ps and the transient gave 0.845 ps, a ratio of 1.20, so the estimate held within 30 % for the white part. The flicker part is integrated from 1 Hz, which assumes the once-a-second recalibration that the controller does not do yet.
 
-Crossed corners were run once outside CI with `signoff sim` (`--at vdd=... --at temp=...` on the locked corners, and a scratch configuration with tt at resistors and capacitors high and low). The chain bench read an LSB of 21.4 ps and code 34 at ss with 1.98 V and 85 C, 21.2 ps and code 32 at ff with 1.62 V and 0 C, and 22.1 ps and code 32 at tt with resistors and capacitors at either end. The reference switch's off load stayed between 2.8 and 3.1 fF. The bias and start-up benches held every row there too (headroom at least 131 mV, unit currents 9.78 to 10.03 uA, start-up error at most 0.11 %, on the first revision 2 unit). With the chain's rails strapped at every segment, the sweep bench then read 6.28 fF per code, end codes 17 and 49, code 33 unprobed and a composition error of 0.20 LSB at ss with 1.98 V and 85 C, and 6.82 fF per code, 17 and 46, code 32 and 0.21 LSB at ff with 1.62 V and 0 C. The bias race bench read 2.1 and 1.4 mV there, over its 1 mV as at the locked corners. Nothing else failed, but code 34 in the chain bench is at the edge of the centre's 32 +/- 2. The detect and function benches were not run at crossed corners.
+Crossed corners were run once outside CI with `signoff sim` (`--at vdd=... --at temp=...` on the locked corners, and a scratch configuration with tt at resistors and capacitors high and low). Before the chain's rails were strapped, the chain bench read an LSB of 21.4 ps and code 34 at ss with 1.98 V and 85 C, 21.2 ps and code 32 at ff with 1.62 V and 0 C, and 22.1 ps and code 32 at tt with resistors and capacitors at either end. The reference switch's off load stayed between 2.8 and 3.1 fF. The bias and start-up benches held every row there too (headroom at least 131 mV, unit currents 9.78 to 10.03 uA, start-up error at most 0.11 %, on the first revision 2 unit). With the chain's rails strapped at every segment, the sweep bench then read 6.28 fF per code, end codes 17 and 49, code 33 unprobed and a composition error of 0.20 LSB at ss with 1.98 V and 85 C, and 6.82 fF per code, 17 and 46, code 32 and 0.21 LSB at ff with 1.62 V and 0 C. The bias race bench read 2.1 and 1.4 mV there, over its 1 mV as at the locked corners. Nothing else failed, but code 34 in the chain bench is at the edge of the centre's 32 +/- 2. The detect and function benches were not run at crossed corners.
 
 ## Cost
 
-The whole `make test` of this revision in a fresh clone with an empty HOME (`.ci/run`, 8 cores) took 65 minutes and 484 CPU-minutes by the shell's own count, against the 200 CPU-minutes that a 2-core CI machine can afford. The table sums each bench's runs from the start and end times of their run folders; every run is one single-threaded ngspice at a time, and eight ran side by side, so the minutes hold some waiting on a shared core.
+The whole `make test` of this revision in a fresh clone with an empty HOME (`.ci/run`, 8 cores) took 35 minutes and 232 CPU-minutes by the shell's own count, against the 200 CPU-minutes that a 2-core CI machine can afford. The table sums each bench's runs from the start and end times of their run folders in that run; every run is one single-threaded ngspice at a time, and up to eight ran side by side, so the minutes hold some waiting on a shared core.
 
 | bench | runs | minutes |
 |---|---|---|
-| detect | 18 | 264 |
-| function | 3 | 175 |
-| sweep | 3 | 26 |
-| stage | 33 | 11 |
-| flow | 1 | 7 |
-| chain (and its planted fault) | 3 + 3 | 6 + 2 |
-| bias_race | 3 | 5 |
-| logic, bias, startup, ref_switch | 10 | 1 |
+| detect | 18 | 98 |
+| function | 3 | 97 |
+| sweep | 3 | 16 |
+| stage | 33 | 6 |
+| chain (and its planted fault) | 3 + 3 | 5 + 4 |
+| bias_race | 3 | 4 |
+| flow | 1 | 3 |
+| logic, bias, startup, ref_switch | 10 | under 1 |
 
-A detect sample takes about 15 minutes, of which the latch search is 9 to 12, and a function corner about 58. Both overrun the plan, and the overrun stands in the pending list (cpu_budget).
+A detect sample takes about 5.5 minutes, of which the latch search is 1.2 to 3.2. A function corner takes about 32 minutes, past the 25-minute cap of one run, and the controller accepts a detection only every other slot, so the bench cannot shrink to back-to-back detections yet. Both stand in the pending list (cpu_budget).
 
 ## Use
 
