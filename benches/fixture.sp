@@ -30,8 +30,7 @@ cp tip 0 {max(c, 1e-18)}
 
 * OUTPUT LOADS
 * A kit buffer on every q, on done and on gated, as the controller's inputs load them.
-* bench_loads_out brings the buffer outputs out for a bench that reads them;
-* bench_loads leaves them inside.
+* bench_loads_out also brings the buffer outputs to ports.
 .subckt bench_loads_out q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47 q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 q63 q64 done gated qd1 qd2 qd3 qd4 qd5 qd6 qd7 qd8 qd9 qd10 qd11 qd12 qd13 qd14 qd15 qd16 qd17 qd18 qd19 qd20 qd21 qd22 qd23 qd24 qd25 qd26 qd27 qd28 qd29 qd30 qd31 qd32 qd33 qd34 qd35 qd36 qd37 qd38 qd39 qd40 qd41 qd42 qd43 qd44 qd45 qd46 qd47 qd48 qd49 qd50 qd51 qd52 qd53 qd54 qd55 qd56 qd57 qd58 qd59 qd60 qd61 qd62 qd63 qd64 doned seend vdl vss
 xbq1 q1 vss vss vdl vdl qd1 sky130_fd_sc_hd__buf_1
 xbq2 q2 vss vss vdl vdl qd2 sky130_fd_sc_hd__buf_1

@@ -144,12 +144,9 @@ echo "calibrated = $&calibrated"
 echo "right_decisions = $&right_decisions"
 
 * ENERGY
-* Supply energy of the unprobed detection in slot 5 (170 to 200 ns), bias
-* included. The return edge at 191 ns sends a reset wave down the chain that
-* runs on into slot 6, which is not fired, so the charge is taken from 170 to
-* 230 ns and slot 6's quiet current (222 to 230 ns) is taken off for 30 ns.
-* That leaves the whole race and reset wave and one slot of bias. The bench's
-* own reference branch draws 10 uA from the same supply and is taken off too.
+* The reset wave of slot 5's detection runs on into slot 6, which is not
+* fired, so the charge runs to 230 ns less 30 ns of slot 6's quiet current.
+* The bench's own 10 uA reference branch is taken off as well.
 meas tran charge integ i(vsup) from=170n to=230n
 meas tran quiet avg i(vsup) from=222n to=230n
 let energy_pj = (-charge + quiet*30n - 10u*30n)*supply*1e12

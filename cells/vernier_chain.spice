@@ -116,8 +116,9 @@ Rvss4 vss vss_4 1.8
 Crail4 vdd_4 vss_4 40f
 
 * VBN DECOUPLING
-* About 15 pF on each segment, put in against the 5 to 7 mV that vbn moves
-* over a race. It did not reduce the move, whose cause is still open.
+* About 15 pF on each segment ties vbn to the segment's own vss while the
+* race current moves it. On rails fed from one end vbn moved 11 mV gate to
+* source without it and 5 mV with it.
 XDC1 vss_1 vbn_1 vss_1 vss_1 sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=45
 XDC2 vss_2 vbn_2 vss_2 vss_2 sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=45
 XDC3 vss_3 vbn_3 vss_3 vss_3 sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=45

@@ -17,7 +17,7 @@ each segment's vss by several mV against the mirror's vss. The added
 decoupling ties vbn to the local vss only in part, because the four
 segments' vbn are joined by 50 ohm while their vss move apart as the race
 passes. With the rail resistors at 1 mohm the move fell to 1.3 mV gate to
-source at tt, and with the decoupling removed it rose to 11.2 mV, which
+source at tt (signoff sim on the schematic, as every figure here), and with the decoupling removed it rose to 11.2 mV, which
 settled the cause. The earlier reading that the move was alike at both ends
 of the chain came from the root of vbn, not from gate to source.
 

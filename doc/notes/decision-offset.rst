@@ -26,7 +26,7 @@ Fix
 Open. Doubling the taps and the latch and the switch (w=2) brought it to
 0.068 LSB over the stage bench's 30 samples, the sizing in use.
 
-Later stage bench runs at tt (30 samples each, outside CI) show where the
+Later stage bench runs at tt (signoff sim, schematic, 30 samples each, outside CI) show where the
 rest comes from. The latch at w=1.4 in place of 2 read 0.069 LSB, and the
 tap's second inverter halved read 0.094, but the tap's first inverter
 shrunk to p 1.4 um and n 0.5 um read 0.244. The first tap inverter sets

@@ -47,7 +47,7 @@ Attempts
 --------
 Each sizing was run through the stage bench (30 samples at tt), through
 the scratch energy bench above, and for D and E through the chain bench at
-the three corners (signoff sim). "Taps" gives the tap buffer's first and
+the three corners (signoff sim). Every figure is from the schematic. "Taps" gives the tap buffer's first and
 second inverter, p over n in um.
 
 ==========  ==========  =========  ======  ===============  =====  ======  =====  ======  ======

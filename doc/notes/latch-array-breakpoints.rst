@@ -39,7 +39,8 @@ Results
 -------
 CPU of the latch search and time points of each transient, from
 ``signoff sim signoff/detector.toml detect --corner tt`` with
-``--samples 0`` and ``--samples 2``, before and after the change. The
+``--samples 0`` and ``--samples 2``, before and after the change, on the
+schematic. The
 machine was shared with other runs, and a second pair of searches run side
 by side gave 250 s against 72 s at sample 1 and 287 s against 144 s at
 sample 2.
