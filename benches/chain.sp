@@ -6,6 +6,12 @@ vlogic vdl 0 {vdd}
 xsource ibias vdd bench_bias
 xbias ibias vbn vbpd vdd 0 bias_mirror
 
+* SOLVER
+* Against a 1 ps step at tt, reltol 1e-4 holds the skews of stages 0 to 56
+* within 1 % of an LSB (1.6 % at stage 64), where the default left them up
+* to 18 % off.
+.options reltol=1e-4
+
 * RACE EDGE
 * One edge through 50 ohm into two kit buffers, so the chain inputs are equal
 vedge edge_s 0 pulse(0 {vdd} 0.5n 100p 100p 20n 40n)

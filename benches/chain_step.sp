@@ -36,6 +36,7 @@ let reference_skew = tran.tf32 - tran.ts32
 reset
 
 * CHAIN BENCH SETTING
+option reltol=1e-4
 tran 10p 11n 0 100p
 meas tran tf0 when v(xchain.f0)=half rise=1
 meas tran ts0 when v(xchain.s0)=half rise=1
@@ -50,6 +51,7 @@ let chain_skew = tran.tf32 - tran.ts32
 reset
 
 * COMPOSED BENCH SETTING
+option reltol=1e-3
 tran 1p 11n 0 10p
 meas tran tf0 when v(xchain.f0)=half rise=1
 meas tran ts0 when v(xchain.s0)=half rise=1

@@ -38,4 +38,10 @@ XM11 vdd ibias vc_ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.
 * DECOUPLING
 XM10 vss vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=17  $ 5 pF, beside the chain's own 7 pF of starve gates
 XM17 vdd vbpd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=28  $ 8 pF, ten times the drivers' own 52 P units, on vbpd alone
+
+* WIRE ESTIMATE
+* Routes to the drivers and receivers, which sit beside the chain's input end.
+* The chain's own vbn segments are in vernier_chain.
+Cvbn vbn vss 12f         $ about 100 um of met2
+Cvbpd vbpd vss 12f
 .ends

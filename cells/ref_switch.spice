@@ -18,4 +18,8 @@ XM5 top enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122
 * fringe (0.19 fF/um on 17.3 um), 40.6 fF in all. The simulated model puts the
 * fringe into 0.15 um more on each side, 2 fF/um2 on 4.47 um square, 40.0 fF.
 XC1 top vss sky130_fd_pr__cap_mim_m3_1 w=4.32 l=4.32  $ 40 fF reference, 34 to 46.5 fF over the cap corners
+
+* WIRE ESTIMATE
+Cenb enb vss 0.5f        $ 4 um to both gates
+Cen en vss 3f            $ about 25 um of met2 from the macro pin
 .ends
