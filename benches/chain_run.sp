@@ -6,7 +6,7 @@ pukeko-watch chain run: vernier_chain alone from sharp edges at one input skew
 * SUPPLIES AND BIAS
 vsup vdd 0 {vdd}
 vlogic vdl 0 {vdd}
-xsource ibias vdd bench_bias
+xsource ibias vdd bench_bias current=@BIAS@
 
 * IDLE FRONT END
 * The front end sits idle here. It is kept, in the detector's order, because it loads vbn and vbpd

@@ -29,6 +29,7 @@ CHARGE_WINDOW = 0.5e-9
 LARGEST_STEP = 10e-12
 PRINT_STEP = 1e-12
 LOAD_GUESS = 5e-15  # chain input load before the chain run has measured it
+BIAS_CURRENT = 10e-6  # into the bias mirror
 
 PARAMETERS = ("scale1", "scale2", "near1", "near2", "far1", "far2", "enable1", "enable2")
 
@@ -72,9 +73,10 @@ def common_values(bench):
 
 # FRONT END
 
-def front_end_deck(bench, line_states, load):
+def front_end_deck(bench, line_states, load, bias=BIAS_CURRENT):
     values = common_values(bench) | state_values(line_states)
-    values |= {"EDGE_AT": seconds(EDGE_AT), "STOP": seconds(EDGE_AT + FRONT_STOP), "LOAD": f"{load:.6g}"}
+    values |= {"EDGE_AT": seconds(EDGE_AT), "STOP": seconds(EDGE_AT + FRONT_STOP), "LOAD": f"{load:.6g}",
+               "BIAS": f"{bias:.6g}"}
     return fill(deck("front_end.sp"), values)
 
 
@@ -91,14 +93,17 @@ def front_end_times(log, name, expected):
 
 # CHAIN RUN
 
-def chain_deck(bench, skew):
-    """The chain alone with its fast input late by skew (s) against its slow input."""
+def chain_deck(bench, skew, bias=BIAS_CURRENT, stop=CHAIN_STOP):
+    """The chain alone with its fast input late by skew (s) against its slow input.
+
+    The run ends once done has risen, or stop (s) after the later input.
+    """
     fast_at = CHAIN_START + max(skew, 0.0)
     slow_at = CHAIN_START + max(-skew, 0.0)
     values = common_values(bench) | {
         "FAST_AT": seconds(fast_at), "SLOW_AT": seconds(slow_at),
         "FAST_TO": seconds(fast_at + CHARGE_WINDOW), "SLOW_TO": seconds(slow_at + CHARGE_WINDOW),
-        "STOP": seconds(max(fast_at, slow_at) + CHAIN_STOP), "DONE_LEVEL": f"{0.9 * bench['vdd']:g}",
+        "STOP": seconds(max(fast_at, slow_at) + stop), "DONE_LEVEL": f"{0.9 * bench['vdd']:g}", "BIAS": f"{bias:.6g}",
         "FAST_NODES": " ".join(stage_nodes("fast", "xchain.")), "SLOW_NODES": " ".join(stage_nodes("slow", "xchain.")),
     }
     return fill(deck("chain_run.sp"), values)

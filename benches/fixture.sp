@@ -1,7 +1,7 @@
 * BENCH BIAS
 * The 10 uA arrives through a mirrored pfet, so it sags if ibias nears vdd.
-.subckt bench_bias ibias vdd
-iref gref 0 10u
+.subckt bench_bias ibias vdd params: current=10u
+iref gref 0 {current}
 XMR gref gref vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMS ibias gref vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends bench_bias

@@ -7,7 +7,7 @@ pukeko-watch front end: drivers, lines, references and receivers for each line s
 * SUPPLIES AND BIAS
 vsup vdd 0 {vdd}
 vlogic vdl 0 {vdd}
-xsource ibias vdd bench_bias
+xsource ibias vdd bench_bias current=@BIAS@
 
 * TEST EDGE AND CONTROLS
 vedge edge_s 0 pulse(0 {vdd} @EDGE_AT@ 100p 100p 40n 80n)

@@ -1,0 +1,81 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import bench_tools  # noqa: E402
+import drift  # noqa: E402
+from pukeko.alarm import Slot  # noqa: E402
+
+LOG = """state p12_base
+Doing analysis at TEMP = {temp} and TNOM = 27.000000
+Node                                   Voltage
+vdd                                        {vdd}
+vdl                                        {vdd}
+"""
+
+
+def hot_bench():
+    return {"condition": "hot"}
+
+
+# STATE CHECKS
+
+def test_condition_header_fills(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.8\n")
+    bench = drift.condition_bench({"dir": tmp_path, "header": header, "vdd": 1.8}, "cold")
+    text = bench["header"].read_text()
+    assert bench["vdd"] == 1.98 and bench["condition"] == "cold"
+    assert text.index(f".include {header}") < text.index(".temp 0") < text.index(".param vdd=1.98")
+
+
+def test_condition_taken_by_every_analysis():
+    drift.check_condition(LOG.format(temp="85.000000", vdd="1.62") * 2, "run", hot_bench(), 2)
+
+
+@pytest.mark.parametrize("log, message", [
+    (LOG.format(temp="27.000000", vdd="1.62"), "not 85 C"),
+    (LOG.format(temp="85.000000", vdd="1.8"), "not 1.62 V"),
+    (LOG.format(temp="85.000000", vdd="1.62"), "for 2 analyses"),
+    ("state p12_base\n", "0 temperatures"),
+])
+def test_condition_not_taken_fails(log, message):
+    with pytest.raises(bench_tools.BenchError, match=message):
+        drift.check_condition(log, "run", hot_bench(), 1 if message != "for 2 analyses" else 2)
+
+
+# JUDGEMENT
+
+def found_with(hot, cold):
+    """Both states with b, c1, c2 and probe codes per imbalance, done high everywhere."""
+    def slots(codes):
+        return {f"{imbalance}_{change}": Slot(code, True) for imbalance in drift.IMBALANCES
+                for change, code in zip(("base", "ref1", "ref2", "probe1", "probe2"), codes)}
+    return {"hot": slots(hot), "cold": slots(cold)}
+
+
+def test_steady_codes_neither_alarm_nor_miss():
+    false_alarms, misses, _ = drift.judge(found_with((32, 39, 25, 39, 25), (33, 40, 26, 40, 26)))
+    assert (false_alarms, misses) == (0, 0)
+
+
+def test_drift_of_three_codes_alarms_one_way_and_misses_the_other():
+    false_alarms, misses, notes = drift.judge(found_with((41, 49, 34, 48, 34), (38, 44, 32, 43, 33)))
+    assert false_alarms == 4 and misses == 2
+    assert len(notes) == 4
+
+
+# STARVED DECKS
+
+def test_starved_decks_take_the_cut_bias():
+    bench = {"header": Path("/run/header.spice"), "netlist": Path("/run/cells.spice"), "dir": Path("/run"), "vdd": 1.98}
+    chain = drift.cp.chain_deck(bench, 0.0, drift.STARVED_BIAS, drift.STARVED_STOP)
+    assert "bench_bias current=3.33333e-06" in chain
+    assert "tran 1e-12 6.03e-08 0 1e-11" in chain
+    assert "bench_bias current=1e-05" in drift.cp.chain_deck(bench, 0.0)
+    front = drift.cp.front_end_deck(bench, drift.line_states(), 3e-15, drift.STARVED_BIAS)
+    assert "bench_bias current=3.33333e-06" in front
