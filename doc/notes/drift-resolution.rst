@@ -6,7 +6,7 @@ What failed
 The drift bench calibrates at one supply and temperature state and detects
 at the other, at +12 % and -12 % line imbalance. In its first run
 (``signoff sim signoff/detector.toml drift --corner tt,ss_cold,ff_hot
---samples 0 -j 2 --out build/hd_drift``, schematic) the unprobed code moved
+--samples 0 -j 2 --out build/hd_drift_final``, schematic) the unprobed code moved
 by 2 to 4 codes between 1.62 V at 85 C and 1.98 V at 0 C, against 1 code.
 
 ========= ============= ============= ============ ============ ===== ====== ======
