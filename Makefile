@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all function rtl logic cosim jitter-check pytest signoff test clean
+.PHONY: all function rtl layout logic cosim jitter-check pytest signoff test clean
 
 all: function
 
@@ -13,6 +13,12 @@ rtl: build/rtl/detector_ctrl.vvp
 build/rtl/detector_ctrl.vvp: rtl/detector_ctrl_cosim.sv rtl/detector_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# DRAWN CHAIN
+layout: build/gds/vernier_chain.gds
+
+build/gds/vernier_chain.gds: layout/vernier_chain.py
+	$(PYTHON_EXE) layout/vernier_chain.py $@
 
 # BENCHES WHILE DESIGNING
 function: rtl
@@ -34,7 +40,7 @@ cosim: rtl
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \

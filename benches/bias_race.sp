@@ -25,40 +25,25 @@ xloads q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q2
 
 .csparam supply={vdd}
 .control
-save v(xdut.vbn) v(xdut.vbpd) v(done) v(xdut.xchain.vbn_1) v(xdut.xchain.vss_1) v(xdut.xchain.vbn_2) v(xdut.xchain.vss_2) v(xdut.xchain.vbn_3) v(xdut.xchain.vss_3) v(xdut.xchain.vbn_4) v(xdut.xchain.vss_4)
+save v(xdut.vbn) v(xdut.vbpd) v(done)
 tran 10p 19n 0 100p
 
 * BIAS MOVE
-* The starve devices see vbn against their own local vss, which the chain's
-* supply current lifts along the rail, so the move is read gate to source on
-* each rail segment, from just before the edge to the end of the race.
+* The drawn chain is extracted as capacitance only, so its vbn and vss are
+* single nodes. The move is read on vbn against ground at the chain, from
+* just before the edge to the end of the race.
 let half = supply/2
 meas tran tdone when v(done)=half rise=1
-let worst = 0
-let segment = 1
-while segment le 4
-  let bias = v(xdut.xchain.vbn_{$&segment}) - v(xdut.xchain.vss_{$&segment})
-  meas tran rest find bias at=0.9n
-  meas tran low min bias from=0.9n to=tdone
-  meas tran high max bias from=0.9n to=tdone
-  let move = max(high - rest, rest - low)
-  if move gt worst
-    let worst = move
-  end
-  let segment = segment + 1
-end
-let vbn_move_mv = worst*1000
-meas tran root_rest find v(xdut.vbn) at=0.9n
-meas tran root_low min v(xdut.vbn) from=0.9n to=tdone
-meas tran root_high max v(xdut.vbn) from=0.9n to=tdone
+meas tran rest find v(xdut.vbn) at=0.9n
+meas tran low min v(xdut.vbn) from=0.9n to=tdone
+meas tran high max v(xdut.vbn) from=0.9n to=tdone
 meas tran vbpd_rest find v(xdut.vbpd) at=0.9n
 meas tran vbpd_low min v(xdut.vbpd) from=0.9n to=tdone
 meas tran vbpd_high max v(xdut.vbpd) from=0.9n to=tdone
-let vbn_root_move_mv = max(root_high - root_rest, root_rest - root_low)*1000
+let vbn_move_mv = max(high - rest, rest - low)*1000
 let vbpd_move_mv = max(vbpd_high - vbpd_rest, vbpd_rest - vbpd_low)*1000
 let done_ns = tdone*1e9
 echo "vbn_move_mv = $&vbn_move_mv"
-echo "vbn_root_move_mv = $&vbn_root_move_mv"
 echo "vbpd_move_mv = $&vbpd_move_mv"
 echo "done_ns = $&done_ns"
 .endc

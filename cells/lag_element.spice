@@ -5,7 +5,6 @@ XST tail vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 mult=9 m=9 ad=0.122 as=0
 XIP out mid vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; drives the race edge on the chain node
 XIN out mid vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38  ; its gate is most of mid
 
-* WIRE ESTIMATE
-Cmid mid vss 0.5f       ; 3 um inside the element
-Cout out vss 2.5f       ; 12 um to the next stage plus the tap branch
+* DUMMIES
+XDM vss vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; one at each end of the unit row, so every unit has the same neighbours
 .ends lag_element

@@ -16,8 +16,4 @@ XPQ q qs vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26
 XNQ q qs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPD qd qr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  ; dummy, loads qr exactly as q loads qs
 XND qd qr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* WIRE ESTIMATE
-Cqs qs vss 0.6f        ; cross-coupling, drawn alike on both sides
-Cqr qr vss 0.6f
 .ends nand_latch

@@ -3,8 +3,4 @@ XP1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=9.1
 XN1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 XP2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; sharp rising edge into the latch
 XN2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* WIRE ESTIMATE
-Cmid mid vss 0.3f
-Cout out vss 1f         ; 6 um to the latch
 .ends tap_buffer

@@ -12,8 +12,4 @@ XPO1 qm ql vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.
 XNO1 qm ql vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPO2 q qm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          ; drives the q pin, its route and a buf_1 input
 XNO2 q qm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* WIRE ESTIMATE
-Cql ql vss 0.5f
-Cq q vss 6f             ; q route, about 40 um of met2 to the array edge
 .ends vernier_stage

@@ -13,7 +13,7 @@ Every delay that sets the code is a charge moved by a current mirrored from the 
 
 ## Results
 
-The figures below come from the whole `make test` of this revision in a fresh clone (`.ci/run`, 8 cores) on the schematic, with the configuration's solver setting (`klu chgtol=1e-15`) unless a bench sets its own; other runs are named where they are used. No layout exists yet, so every figure is schematic. "Limit" is the specification's or, for own rows, the design's budget. That run ended in SIGNOFF OPEN: every failing row is in `signoff/pending`.
+The figures below come from the whole `make test` of this revision in a fresh clone (`.ci/run`, 8 cores) on the schematic, with the configuration's solver setting (`klu chgtol=1e-15`) unless a bench sets its own; other runs are named where they are used. That run predates the drawn chain, so every figure in its tables is schematic. "Limit" is the specification's or, for own rows, the design's budget. That run ended in SIGNOFF OPEN: every failing row is in `signoff/pending`.
 
 | row | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|
@@ -53,6 +53,17 @@ The step check (`make bench-chain_step`) compared the chain at tt against a 1 ps
 
 Crossed corners were run once outside CI with `signoff sim` (`--at vdd=... --at temp=...` on the locked corners, and a scratch configuration with tt at resistors and capacitors high and low). Before the chain's rails were strapped, the chain bench read an LSB of 21.4 ps and code 34 at ss with 1.98 V and 85 C, 21.2 ps and code 32 at ff with 1.62 V and 0 C, and 22.1 ps and code 32 at tt with resistors and capacitors at either end. The reference switch's off load stayed between 2.8 and 3.1 fF. The bias and start-up benches held every row there too (headroom at least 131 mV, unit currents 9.78 to 10.03 uA, start-up error at most 0.11 %, on the first revision 2 unit). With the chain's rails strapped at every segment, the sweep bench then read 6.28 fF per code, end codes 17 and 49, code 33 unprobed and a composition error of 0.20 LSB at ss with 1.98 V and 85 C, and 6.82 fF per code, 17 and 46, code 32 and 0.21 LSB at ff with 1.62 V and 0 C. The bias race bench read 2.1 and 1.4 mV there, over its 1 mV as at the locked corners. Nothing else failed, but code 34 in the chain bench is at the edge of the centre's 32 +/- 2. The detect and function benches were not run at crossed corners.
 
+### Drawn chain
+
+The chain, with its initial delay, latches, `done` gate and vbn decoupling, is drawn by `layout/vernier_chain.py` as a row of 78 columns of 25 um (12 of the initial delay, then the dummy stages and the 64 stages) with the decoupling banks above it. `signoff run signoff/vernier_chain.toml` passed DRC, LVS (2,618 devices and 70 ports), extraction (6,511 fF of wiring) and the planted layout fault, in 4.7 CPU-minutes. The detector's configuration simulates the extraction wherever the chain appears. The chain bench at tt gave these figures (`signoff sim signoff/detector.toml chain --corner tt --samples 0`, with and without `--schematic`):
+
+| netlist | transistors | mean LSB | fast element | code unprobed | done | CPU | memory |
+|---|---|---|---|---|---|---|---|
+| schematic, no wire loads | 2,618 instances | 20.87 ps | 100.4 ps | 32 | 9.88 ns | 69 s | 2.3 GB |
+| extracted | 6,416 | 23.51 ps | 131.4 ps | 31 | 12.53 ns | 197 s | 5.3 GB |
+
+The extracted chain holds more than the 2.5 GB that one ngspice may take (see the note on the drawn chain's memory). `doc/vernier_chain_layout.png` shows the last delay column, the first stages and the start of a decoupling bank, drawn by `layout/render.py`.
+
 ## Cost
 
 The whole `make test` of this revision in a fresh clone with an empty HOME (`.ci/run`, 8 cores) took 35 minutes and 232 CPU-minutes by the shell's own count, against the 200 CPU-minutes that a 2-core CI machine can afford. The table sums each bench's runs from the start and end times of their run folders in that run; every run is one single-threaded ngspice at a time, and up to eight ran side by side, so the minutes hold some waiting on a shared core.
@@ -81,6 +92,7 @@ The project needs `signoff`, the sign-off tool installed on this machine (`signo
 | folder | content |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block |
+| layout/ | the klayout.db script that draws the chain (`make layout`) and the script that renders its picture |
 | rtl/ | the calibration controller and its co-simulation wrapper |
 | benches/ | ngspice decks, the shared bench fixture, and the command benches that fill deck templates and compose their figures |
 | pukeko/ | measurement code (codes, composition, resolution, DNL and INL, margins, jitter, ngspice logs) |
