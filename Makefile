@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all function rtl layout logic cosim jitter-check pytest signoff test clean
+.PHONY: all function rtl layout extracted logic cosim jitter-check pytest signoff test clean
 
 all: function
 
@@ -19,6 +19,14 @@ layout: build/gds/vernier_chain.gds
 
 build/gds/vernier_chain.gds: layout/vernier_chain.py
 	$(PYTHON_EXE) layout/vernier_chain.py $@
+
+# Magic writes every unit and finger as a transistor of its own, and ngspice holds about
+# 0.85 MB for each, so the simulated netlist has the parallel ones merged.
+extracted: build/extracted/vernier_chain.merged.spice
+
+build/extracted/vernier_chain.merged.spice: build/gds/vernier_chain.gds pukeko/parallel.py
+	signoff extract -D merged= signoff/vernier_chain.toml vernier_chain
+	$(PYTHON) -m pukeko.parallel build/extracted/vernier_chain.spice $@
 
 # BENCHES WHILE DESIGNING
 function: rtl
@@ -40,7 +48,7 @@ cosim: rtl
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl extracted
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -75,6 +75,26 @@ def top_level(text, listed):
     return blocks[0] + "\n"
 
 
+# CHAIN PARTS
+
+CHAIN_PARTS = ("fast_element", "slow_element", "lag_element", "tap_buffer", "nand_latch", "initial_delay")
+
+
+def chain_parts(netlist):
+    """Files of the chain's own cells that the netlist lacks.
+
+    An extracted chain is flat, so the benches that take one element, tap or latch out of the chain
+    then read these cells' schematics, which are the units that the layout repeats.
+    """
+    text = Path(netlist).read_text()
+    return [ROOT / "cells" / f"{cell}.spice" for cell in CHAIN_PARTS
+            if not re.search(rf"(?im)^\.subckt\s+{cell}\s", text)]
+
+
+def part_includes(netlist):
+    return "\n".join(f".include {path}" for path in chain_parts(netlist) if path.stem != "initial_delay")
+
+
 # RUNS
 
 def check_log(name, text):

@@ -8,7 +8,7 @@ import time
 import numpy as np
 
 import composition as cp
-from bench_tools import ROOT, BenchError, Session, deck, fill, run_decks, seconds, settings, states
+from bench_tools import ROOT, BenchError, Session, chain_parts, deck, fill, part_includes, run_decks, seconds, settings, states
 from pukeko import bisect, codes, compose, jitter, linearity, margins, spicelog, waves
 
 STAGES = codes.STAGES
@@ -129,7 +129,7 @@ def latch_offsets(session, vdd):
 
 
 def run_latches(bench):
-    text = fill(deck("latch_array.sp"), {"HEADER": bench["header"], "NETLIST": bench["netlist"],
+    text = fill(deck("latch_array.sp"), {"HEADER": bench["header"], "NETLIST": bench["netlist"], "PARTS": part_includes(bench["netlist"]),
                                          "ROOT": ROOT, "EDGE_AT": seconds(LATCH_EDGE_AT)})
     started, used = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
     session = Session(bench["dir"], "detect_latches", text)
@@ -149,7 +149,7 @@ def run_latches(bench):
 
 def noise_deck(bench, load):
     return fill(deck("element_noise.sp"), {
-        "HEADER": bench["header"], "NETLIST": bench["netlist"], "ROOT": ROOT,
+        "HEADER": bench["header"], "NETLIST": bench["netlist"], "PARTS": part_includes(bench["netlist"]), "ROOT": ROOT,
         "HALF": f"{bench['vdd'] / 2:g}", "VDD": f"{bench['vdd']:g}", "LOAD": f"{load:.6g}",
         "FAST_NODE": f"xfast.{ELEMENT_NODE}", "SLOW_NODE": f"xslow.{ELEMENT_NODE}", "LAG_NODE": f"xlag.{ELEMENT_NODE}",
         "RECEIVER_NODE": f"xline_rx.{RECEIVER_NODE}", "RECEIVER_LOCAL": RECEIVER_NODE, "ELEMENT_NODE": ELEMENT_NODE,
@@ -306,7 +306,7 @@ def main():
 
     # JITTER
     parts = read_noise(bench, noise_log)
-    netlist = bench["netlist"].read_text()
+    netlist = "\n".join(path.read_text() for path in [bench["netlist"], *chain_parts(bench["netlist"])])
     pre_fast = path_elements(netlist, "initial_delay", "ain", "aout")
     pre_slow = path_elements(netlist, "initial_delay", "bin", "bout")
     calibration = calibrate(levels, skews)

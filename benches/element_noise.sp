@@ -1,6 +1,7 @@
 pukeko-watch element noise: short-circuit current of each starved node held at its trip point
 .include @HEADER@
 .include @NETLIST@
+@PARTS@
 .include @ROOT@/benches/fixture.sp
 .options klu=0
 
@@ -15,8 +16,8 @@ vbnq vbnq 0 0
 vbpdq vbpdq 0 0
 
 * HELD ELEMENTS
-* fast_element, slow_element, lag_element and tap_buffer are taken from inside vernier_chain, and vanish from
-* the netlist once the chain is extracted. The drawn chain then needs its element cells named here.
+* fast_element, slow_element, lag_element and tap_buffer are the chain's own cells. The extracted chain
+* is flat, so they then come from the cells' schematics without the drawn stage's wiring.
 * Each input sits high, and a source holds the starved node at the trip point of the plain
 * inverter behind it. A CCVS turns the source's current into the voltage that .noise reads.
 * The sources reach inner nodes by their flattened names, since no element has a port there.

@@ -1,6 +1,7 @@
 pukeko-watch jitter check: 16 fast elements with seeded noise currents on their starved nodes
 .include @HEADER@
 .include @NETLIST@
+@PARTS@
 .include @ROOT@/benches/fixture.sp
 
 * SUPPLIES AND BIAS

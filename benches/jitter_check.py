@@ -6,7 +6,7 @@ import numpy as np
 
 import composition as cp
 import detect
-from bench_tools import ROOT, BenchError, deck, fill, run_decks, seconds, settings
+from bench_tools import BenchError, ROOT, deck, fill, part_includes, run_decks, seconds, settings
 from pukeko import jitter, spicelog
 
 STAGES = 16
@@ -30,7 +30,7 @@ def main():
 
     # SEEDED TRANSIENT
     text = fill(deck("jitter_chain.sp"), {
-        "HEADER": bench["header"], "NETLIST": bench["netlist"], "ROOT": ROOT, "BIAS_N": f"{bias[0]:.6g}",
+        "HEADER": bench["header"], "NETLIST": bench["netlist"], "PARTS": part_includes(bench["netlist"]), "ROOT": ROOT, "BIAS_N": f"{bias[0]:.6g}",
         "HALF_PERIOD": seconds(PERIOD / 2), "PERIOD": seconds(PERIOD), "SAMPLE": seconds(SAMPLE),
         "SIGMA": f"{sigma:.6g}", "STOP": seconds(0.5e-9 + EDGES * PERIOD), "EDGES": EDGES,
         "HALF": f"{bench['vdd'] / 2:g}", "ELEMENT_NODE": detect.ELEMENT_NODE,

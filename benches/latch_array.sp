@@ -1,12 +1,13 @@
 pukeko-watch latch array: decision offsets of 64 tap-buffer and latch pairs
 .include @HEADER@
 .include @NETLIST@
+@PARTS@
 .include @ROOT@/benches/fixture.sp
 
 * LATCH CELL
-* Element, tap buffer and latch are taken from inside vernier_chain, since the chain has no port
-* that sets one latch's skew. They vanish from the netlist once the chain is extracted, and this
-* array then needs cells of its own from the drawn chain.
+* Element, tap buffer and latch are the chain's own cells, since the chain has no port that sets
+* one latch's skew. The extracted chain is flat, so they then come from the cells' schematics
+* without the drawn stage's wiring.
 .subckt latch_cell edge_f edge_s q vbn vdd vss
 rf edge_f f_in 50
 rs edge_s s_in 50

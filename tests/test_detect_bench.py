@@ -42,8 +42,10 @@ def test_fill_needs_every_place_and_value():
         bench_tools.fill("@ONE@", {"ONE": 1, "THREE": 3})
 
 
-def test_every_template_fills():
-    bench = {"header": Path("/run/header.spice"), "netlist": Path("/run/cells.spice"), "dir": Path("/run"), "vdd": 1.8}
+def test_every_template_fills(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt vernier_chain fin sin\n.ends\n")
+    bench = {"header": Path("/run/header.spice"), "netlist": netlist, "dir": Path("/run"), "vdd": 1.8}
     states = {name: detect.state_of(name) for name in ("p12_base", "0_far2")}
     text = composition.front_end_deck(bench, states, 3e-15)
     assert "foreach state p12_base 0_far2" in text
@@ -52,7 +54,18 @@ def test_every_template_fills():
     chain = composition.chain_deck(bench, -20e-12)
     assert "vfast fast_s 0 pulse(0 {vdd} 3e-10 " in chain and "vslow slow_s 0 pulse(0 {vdd} 3.2e-10 " in chain
     assert "xchain.f64" in chain and "xchain.s0" in chain
-    assert "@" not in detect.noise_deck(bench, 3e-15)
+    noise = detect.noise_deck(bench, 3e-15)
+    assert "@" not in noise and f".include {ROOT}/cells/tap_buffer.spice" in noise
+
+
+def test_chain_parts_only_where_the_netlist_lacks_them(tmp_path):
+    flat = tmp_path / "flat.spice"
+    flat.write_text(".subckt vernier_chain fin sin\nX0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends\n")
+    assert [path.stem for path in bench_tools.chain_parts(flat)] == list(bench_tools.CHAIN_PARTS)
+    assert "initial_delay" not in bench_tools.part_includes(flat)
+    tree = tmp_path / "tree.spice"
+    tree.write_text("".join(f".subckt {cell} a b\n.ends {cell}\n" for cell in bench_tools.CHAIN_PARTS))
+    assert bench_tools.chain_parts(tree) == [] and bench_tools.part_includes(tree) == ""
 
 
 def test_top_level_keeps_only_the_detector():
