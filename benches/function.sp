@@ -1,4 +1,4 @@
-pukeko-watch function: reset, calibration, then unprobed, 40 fF on L1 and 40 fF on L2
+pukeko-watch function: reset, calibration, then back-to-back detections unprobed, with 40 fF on L1 and with 40 fF on L2
 
 * SUPPLIES
 vsup vdd 0 {vdd}
@@ -16,10 +16,11 @@ vrst rst_s 0 pwl(0 0 15n 0 15.1n {vdd})
 rrst rst_s rst_a 50
 vedge edge_s 0 pulse(0 {vdd} 22n 100p 100p 18.9n 30n)
 redge edge_s edge 50
-* calibration accepted at 20 ns and run in slots 1 to 3, detections in slots 5, 7 and 9
+* Calibration is accepted at 20 ns and runs in slots 1 to 3. det_req is held
+* over the edges at 140, 170 and 200 ns, so detections follow in slots 4 to 6.
 vcal cal_s 0 pwl(0 0 16n 0 16.1n {vdd} 26n {vdd} 26.1n 0)
 rcal cal_s cal_a 50
-vdet det_s 0 pwl(0 0 142n 0 142.1n {vdd} 152n {vdd} 152.1n 0 202n 0 202.1n {vdd} 212n {vdd} 212.1n 0 262n 0 262.1n {vdd} 272n {vdd} 272.1n 0)
+vdet det_s 0 pwl(0 0 132n 0 132.1n {vdd} 212n {vdd} 212.1n 0)
 rdet det_s det_a 50
 
 * LINES
@@ -27,13 +28,14 @@ xline1 l1_out l1_in bench_line
 xline2 l2_out l2_in bench_line
 
 * PROBES
-* 500 ohm in series with 40 fF, landed at the driver end while the line rests low
+* 500 ohm in series with 40 fF, landed at the driver end while the line rests low,
+* 5 ns after the previous slot's bench edge falls
 sp1 l1_out pa1 land1 0 probe_switch
 xprobe1 pa1 bench_probe c=40f
 sp2 l2_out pa2 land2 0 probe_switch
 xprobe2 pa2 bench_probe c=40f
-vland1 land1 0 pwl(0 0 205n 0 205.1n 1 265n 1 265.1n 0)
-vland2 land2 0 pwl(0 0 265n 0 265.1n 1)
+vland1 land1 0 pwl(0 0 166n 0 166.1n 1 196n 1 196.1n 0)
+vland2 land2 0 pwl(0 0 196n 0 196.1n 1)
 .model probe_switch sw(vt=0.5 vh=0.1 ron=1 roff=1e12)
 
 * DETECTOR
@@ -82,57 +84,58 @@ adac [fire_d ref1_d ref2_d ready pass alarm pf6 pf5 pf4 pf3 pf2 pf1 pf0]
 .control
 save v(ready_a) v(pass_a) v(alarm_a) v(pfa0) v(pfa1) v(pfa2) v(pfa3) v(pfa4) v(pfa5) v(pfa6) i(vsup) v(l1_in) v(l2_in) v(done)
 * The largest step is held apart from the print step, with breakpoints at every bench edge.
-tran 100p 326n 0 100p
+tran 100p 233n 0 100p
 
 * RESULTS
-* Calibration ends at 140 ns, detections at 200, 260 and 320 ns.
+* Results are registered at 140 ns (calibration), 170, 200 and 230 ns. All but
+* the last are shown with ready high for one cycle only.
 let half = supply/2
-meas tran cal_alarm find v(alarm_a) at=145n
-meas tran cal_pass find v(pass_a) at=145n
-meas tran cal_ready find v(ready_a) at=145n
-meas tran cal_pf0 find v(pfa0) at=145n
-meas tran cal_pf1 find v(pfa1) at=145n
-meas tran cal_pf2 find v(pfa2) at=145n
-meas tran cal_pf3 find v(pfa3) at=145n
-meas tran cal_pf4 find v(pfa4) at=145n
-meas tran cal_pf5 find v(pfa5) at=145n
-meas tran cal_pf6 find v(pfa6) at=145n
+meas tran cal_alarm find v(alarm_a) at=142n
+meas tran cal_pass find v(pass_a) at=142n
+meas tran cal_ready find v(ready_a) at=142n
+meas tran cal_pf0 find v(pfa0) at=142n
+meas tran cal_pf1 find v(pfa1) at=142n
+meas tran cal_pf2 find v(pfa2) at=142n
+meas tran cal_pf3 find v(pfa3) at=142n
+meas tran cal_pf4 find v(pfa4) at=142n
+meas tran cal_pf5 find v(pfa5) at=142n
+meas tran cal_pf6 find v(pfa6) at=142n
 let cal_code = 1*(cal_pf0 gt half) + 2*(cal_pf1 gt half) + 4*(cal_pf2 gt half) + 8*(cal_pf3 gt half) + 16*(cal_pf4 gt half) + 32*(cal_pf5 gt half) + 64*(cal_pf6 gt half)
 echo "cal_code = $&cal_code"
-meas tran clear_alarm find v(alarm_a) at=205n
-meas tran clear_pass find v(pass_a) at=205n
-meas tran clear_ready find v(ready_a) at=205n
-meas tran clear_pf0 find v(pfa0) at=205n
-meas tran clear_pf1 find v(pfa1) at=205n
-meas tran clear_pf2 find v(pfa2) at=205n
-meas tran clear_pf3 find v(pfa3) at=205n
-meas tran clear_pf4 find v(pfa4) at=205n
-meas tran clear_pf5 find v(pfa5) at=205n
-meas tran clear_pf6 find v(pfa6) at=205n
+meas tran clear_alarm find v(alarm_a) at=172n
+meas tran clear_pass find v(pass_a) at=172n
+meas tran clear_ready find v(ready_a) at=172n
+meas tran clear_pf0 find v(pfa0) at=172n
+meas tran clear_pf1 find v(pfa1) at=172n
+meas tran clear_pf2 find v(pfa2) at=172n
+meas tran clear_pf3 find v(pfa3) at=172n
+meas tran clear_pf4 find v(pfa4) at=172n
+meas tran clear_pf5 find v(pfa5) at=172n
+meas tran clear_pf6 find v(pfa6) at=172n
 let clear_code = 1*(clear_pf0 gt half) + 2*(clear_pf1 gt half) + 4*(clear_pf2 gt half) + 8*(clear_pf3 gt half) + 16*(clear_pf4 gt half) + 32*(clear_pf5 gt half) + 64*(clear_pf6 gt half)
 echo "clear_code = $&clear_code"
-meas tran left_alarm find v(alarm_a) at=265n
-meas tran left_pass find v(pass_a) at=265n
-meas tran left_ready find v(ready_a) at=265n
-meas tran left_pf0 find v(pfa0) at=265n
-meas tran left_pf1 find v(pfa1) at=265n
-meas tran left_pf2 find v(pfa2) at=265n
-meas tran left_pf3 find v(pfa3) at=265n
-meas tran left_pf4 find v(pfa4) at=265n
-meas tran left_pf5 find v(pfa5) at=265n
-meas tran left_pf6 find v(pfa6) at=265n
+meas tran left_alarm find v(alarm_a) at=202n
+meas tran left_pass find v(pass_a) at=202n
+meas tran left_ready find v(ready_a) at=202n
+meas tran left_pf0 find v(pfa0) at=202n
+meas tran left_pf1 find v(pfa1) at=202n
+meas tran left_pf2 find v(pfa2) at=202n
+meas tran left_pf3 find v(pfa3) at=202n
+meas tran left_pf4 find v(pfa4) at=202n
+meas tran left_pf5 find v(pfa5) at=202n
+meas tran left_pf6 find v(pfa6) at=202n
 let left_code = 1*(left_pf0 gt half) + 2*(left_pf1 gt half) + 4*(left_pf2 gt half) + 8*(left_pf3 gt half) + 16*(left_pf4 gt half) + 32*(left_pf5 gt half) + 64*(left_pf6 gt half)
 echo "left_code = $&left_code"
-meas tran right_alarm find v(alarm_a) at=325n
-meas tran right_pass find v(pass_a) at=325n
-meas tran right_ready find v(ready_a) at=325n
-meas tran right_pf0 find v(pfa0) at=325n
-meas tran right_pf1 find v(pfa1) at=325n
-meas tran right_pf2 find v(pfa2) at=325n
-meas tran right_pf3 find v(pfa3) at=325n
-meas tran right_pf4 find v(pfa4) at=325n
-meas tran right_pf5 find v(pfa5) at=325n
-meas tran right_pf6 find v(pfa6) at=325n
+meas tran right_alarm find v(alarm_a) at=232n
+meas tran right_pass find v(pass_a) at=232n
+meas tran right_ready find v(ready_a) at=232n
+meas tran right_pf0 find v(pfa0) at=232n
+meas tran right_pf1 find v(pfa1) at=232n
+meas tran right_pf2 find v(pfa2) at=232n
+meas tran right_pf3 find v(pfa3) at=232n
+meas tran right_pf4 find v(pfa4) at=232n
+meas tran right_pf5 find v(pfa5) at=232n
+meas tran right_pf6 find v(pfa6) at=232n
 let right_code = 1*(right_pf0 gt half) + 2*(right_pf1 gt half) + 4*(right_pf2 gt half) + 8*(right_pf3 gt half) + 16*(right_pf4 gt half) + 32*(right_pf5 gt half) + 64*(right_pf6 gt half)
 echo "right_code = $&right_code"
 let right_clear = (clear_alarm lt half) * (clear_pass gt half) * (clear_ready gt half)
@@ -144,15 +147,13 @@ echo "calibrated = $&calibrated"
 echo "right_decisions = $&right_decisions"
 
 * ENERGY
-* The reset wave of slot 5's detection runs on into slot 6, which is not
-* fired, so the charge runs to 230 ns less 30 ns of slot 6's quiet current.
-* The bench's own 10 uA reference branch is taken off as well.
-meas tran charge integ i(vsup) from=170n to=230n
-meas tran quiet avg i(vsup) from=222n to=230n
-let energy_pj = (-charge + quiet*30n - 10u*30n)*supply*1e12
-let quiet_ua = -quiet*1e6
+* Slot 5, the middle detection, from its opening edge to the next. It holds
+* slot 4's reset wave in place of its own, which runs on into slot 6, as in
+* any slot of a back-to-back run. The bench's own 10 uA reference branch is
+* taken off.
+meas tran charge integ i(vsup) from=170n to=200n
+let energy_pj = (-charge - 10u*30n)*supply*1e12
 echo "energy_pj = $&energy_pj"
-echo "quiet_ua = $&quiet_ua"
 .endc
 
 .include fixture.sp

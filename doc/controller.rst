@@ -30,7 +30,7 @@ ref2_en        out    1     Switch the 40 fF reference onto L2
 pf1            out    7     First-one code of the last result
 alarm          out    1     Last result failed
 pass           out    1     Last result succeeded
-ready          out    1     Idle, a request can be accepted
+ready          out    1     ``pf1``, ``alarm`` and ``pass`` hold a result
 ============== ====== ===== ================================================
 
 Every output is a register and is 0 or 1 during reset and from then on.
@@ -80,24 +80,64 @@ before t = 0.
 Handshake
 ---------
 
-While ``ready`` is high, ``cal_req`` and ``det_req`` are sampled on every
-rising edge. The first edge that sees one high accepts it, and a
-calibration wins when both are high. On that edge ``ready``, ``pass`` and
-``alarm`` fall, and they stay low until the result is valid, so an old
-``pass`` can never be taken for the result of a new request. The request is
-served from the next slot that opens strictly after the accepting edge, so
-a request accepted on an opening edge waits one full slot.
+While ``ready`` is high, ``pf1``, ``alarm`` and ``pass`` hold the result of
+the last service (or their reset values). A request is accepted on a rising
+edge of ``clk``, and on that edge ``ready``, ``pass`` and ``alarm`` fall.
+They stay low until the next result is registered, so an old ``pass`` can
+never be taken for the result of a new request.
 
-A request seen while ``ready`` is low is ignored. The host can drive a
-request in two ways:
+A request is accepted in one of two ways:
+
+- From idle. While the controller is idle, ``cal_req`` and ``det_req`` are
+  sampled on every rising edge, and the first edge that sees one high
+  accepts it. A calibration wins when both are high. The request is served
+  from the next slot that opens strictly after the accepting edge, so a
+  request accepted on an opening edge waits one full slot.
+- By chaining. When ``det_req`` is high and ``cal_req`` is low on the
+  opening edge that ends a detection or a calibration, ``fire`` stays high
+  and that edge opens a detection slot at once. The result of the ending
+  service is registered on the same edge and shown with ``ready`` high for
+  exactly one cycle. The next edge accepts the chained detection whatever
+  the request inputs are then.
+
+The edges around a chained result, with E the opening edge that ends the
+previous service:
+
+====== ========== ======= =================================================
+Edge   ``fire``   ready   Action
+====== ========== ======= =================================================
+E      stays 1    rises   Result registered, the chained slot opens,
+                          ``ref1_en`` and ``ref2_en`` are 0
+E + 10 1          falls   Chained detection accepted, ``pass`` and
+                          ``alarm`` fall, ``edge_seen`` sampled
+E + 20 1          0       ``q`` and ``done`` captured
+E + 30 0 or 1     rises   Result registered, chained again if ``det_req``
+                          is high and ``cal_req`` low
+====== ========== ======= =================================================
+
+A request seen while ``ready`` is low is ignored, except ``det_req`` on the
+opening edge that ends a service. The host can drive requests in three
+ways:
 
 - a pulse of exactly one clock cycle, placed while ``ready`` is high;
-- a level, held until ``ready`` falls and then dropped. A level still high
-  when ``ready`` rises again is taken as a new request.
+- a level, held until ``ready`` falls and then dropped before the served
+  slot ends (a ``det_req`` level still high on the edge that ends it
+  chains another detection);
+- ``det_req`` held high, which streams one detection a slot with no empty
+  slot between them.
+
+When streaming, each result is valid for one cycle only, so the host must
+take ``pf1``, ``alarm`` and ``pass`` on the edge after ``ready`` rises. To
+end a stream, ``det_req`` is dropped after ``ready`` falls, and the
+detection in progress is the last one. A ``det_req`` level held through a
+calibration chains the first detection onto it. ``cal_req`` high on the
+edge that ends a service stops the chain, and the calibration is then
+accepted from idle on a later edge.
 
 The result is registered on the opening edge after the last served slot.
-A detection accepted at edge e therefore gives its result at most 60 ns
-after e, and a calibration at most 120 ns after e.
+A detection accepted from idle at edge e therefore gives its result at most
+60 ns after e, and a calibration at most 120 ns after e. A chained
+detection gives its result 30 ns after the previous one.
 
 Calibration
 -----------
@@ -208,7 +248,7 @@ Verification
 ============================ ========== ====================================
 Test                         Simulator  Result
 ============================ ========== ====================================
-``tests/rtl/ctrl_tb.sv``     Verilator  ``failures = 0`` over 452 checks
+``tests/rtl/ctrl_tb.sv``     Verilator  ``failures = 0`` over 528 checks
 ``tests/rtl/reset_tb.sv``    Icarus     ``unknown_outputs = 0``
 ``tests/rtl/cosim.cir``      ngspice    calibration passes with b = 32,
                                         then a detection passes with 32
@@ -224,3 +264,9 @@ code = round(32 + (C(L1) - C(L2)) / 6 fF), where the references add 40 fF.
 It calibrates at -48, 0 and +48 fF of imbalance (12 % of 400 fF), checks
 quiet detections and 40 fF probes on both lines, and then covers the
 threshold edges, calibration failures, slot faults and the handshake.
+Back-to-back detections are checked with ``det_req`` held over six slots
+(one of them with ``done`` stuck low), raised again while a slot runs,
+held through a calibration, and raised together with ``cal_req`` on the
+edge that ends a detection. Monitors check over the whole run that
+``pass`` and ``alarm`` are low whenever ``ready`` is low, and that
+``ready`` rises and ``fire`` and the enables change only on opening edges.

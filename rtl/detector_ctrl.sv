@@ -122,6 +122,14 @@ module detector_ctrl (
 
   wire detect_alarm = !cal_valid || !slot_ok || out_of_band;
 
+  // CHAINING
+  // A detection request high on the edge that ends a service keeps the
+  // controller in STATE_RUN with fire high, so the next slot opens on that
+  // same edge. The result is left on show with ready high for one cycle,
+  // and the next edge accepts the chained detection. cal_req on the ending
+  // edge stops the chain, because a calibration wins.
+  wire chain = det_req && !cal_req;
+
   // SLOT SAMPLING
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -182,10 +190,17 @@ module detector_ctrl (
         end
 
         STATE_RUN: begin
+          // ready is high in this state only for the cycle after a chained result
+          if (ready) begin
+            ready <= 1'b0;
+            pass <= 1'b0;
+            alarm <= 1'b0;
+          end
+
           if (opening_edge) begin
             if (!calibrating) begin
-              state <= STATE_IDLE;
-              fire <= 1'b0;
+              state <= chain ? STATE_RUN : STATE_IDLE;
+              fire <= chain;
               ready <= 1'b1;
               alarm <= detect_alarm;
               pass <= !detect_alarm;
@@ -208,8 +223,9 @@ module detector_ctrl (
                 end
 
                 default: begin
-                  state <= STATE_IDLE;
-                  fire <= 1'b0;
+                  state <= chain ? STATE_RUN : STATE_IDLE;
+                  fire <= chain;
+                  calibrating <= 1'b0;
                   ref2_en <= 1'b0;
                   ready <= 1'b1;
                   alarm <= !cal_good;

@@ -41,6 +41,8 @@ module ctrl_tb;
   time t0 = 0;                    // slot 0 opening edge
   int  late_changes = 0;
   int  both_high = 0;
+  int  stale_results = 0;         // pass or alarm high while ready is low
+  int  late_results = 0;          // ready rising off an opening edge
 
   // CLOCK AND BENCH EDGE
   always #5 clk = ~clk;
@@ -102,6 +104,13 @@ module ctrl_tb;
 
   always @(alarm or pass)
     if (alarm && pass) both_high++;
+
+  // Outputs move only on rising edges, so the falling edge sees them settled.
+  always @(negedge clk)
+    if (rst_n && !ready && (pass || alarm)) stale_results++;
+
+  always @(posedge ready)
+    if (rst_n && ((($time - t0) % 30) != 0)) late_results++;
 
   // CHECK HELPERS
   task automatic check(input bit condition, input string name);
@@ -230,6 +239,53 @@ module ctrl_tb;
     check(got_alarm == expect_alarm && got_pass == !expect_alarm, {name, ": detection verdict"});
     if (expect_pf1 >= 0)
       check(got_pf1 == expect_pf1, $sformatf("%s: pf1 %0d, expected %0d", name, got_pf1, expect_pf1));
+  endtask
+
+  // BACK-TO-BACK HELPERS
+  localparam int QUIET = 0;
+  localparam int PROBE_L1 = 1;
+  localparam int PROBE_L2 = 2;
+  localparam int DONE_LOW = 3;
+
+  task automatic set_slot_state(input int kind);
+    reset_line_model();
+    case (kind)
+      PROBE_L1: probe_l1_ff = 40.0;
+      PROBE_L2: probe_l2_ff = 40.0;
+      DONE_LOW: done_stuck_low = 1'b1;
+      default: ;
+    endcase
+  endtask
+
+  // One slot of a held det_req, from its opening edge to just after the
+  // edge that ends it. The next slot's line state is set 1 ns after that
+  // edge, ahead of the bench edge.
+  task automatic stream_slot(input time opening, input int expect_pf1, input bit expect_alarm,
+                             input int next_kind, input bit last, input string name);
+    wait_until(opening + 15);
+    check(fire && !ref1_en && !ref2_en, {name, ": fire high, references off"});
+    check(!ready && !pass && !alarm, {name, ": no result while the slot runs"});
+    if (last) det_req = 1'b0;
+
+    wait_until(opening + 29);
+    check(fire && !ready, {name, ": fire high at the end of the slot"});
+
+    wait_until(opening + 31);
+    if (!last) set_slot_state(next_kind);
+    check(ready && alarm == expect_alarm && pass == !expect_alarm && int'(pf1) == expect_pf1,
+          $sformatf("%s: result alarm %0d pass %0d pf1 %0d, expected alarm %0d pf1 %0d",
+                    name, alarm, pass, pf1, expect_alarm, expect_pf1));
+    check(fire == !last, {name, last ? ": fire falls after the last slot" : ": fire stays high"});
+    check(!ref1_en && !ref2_en, {name, ": references off at the result"});
+
+    wait_until(opening + 39);
+    check(ready && alarm == expect_alarm && int'(pf1) == expect_pf1, {name, ": result held for one cycle"});
+
+    wait_until(opening + 41);
+    if (last)
+      check(ready && !fire && alarm == expect_alarm && int'(pf1) == expect_pf1, {name, ": result stays after the stream"});
+    else
+      check(!ready && !pass && !alarm && fire, {name, ": next detection accepted one cycle after the result"});
   endtask
 
   function automatic int threshold(int step);
@@ -455,6 +511,96 @@ module ctrl_tb;
     #1;
     check(ready && !fire, "held level: one detection only");
 
+    // BACK-TO-BACK DETECTIONS
+    // det_req held high gives one result a slot. The fifth slot has done
+    // stuck low, so a faulty slot must not leak into the next one.
+    reset_line_model();
+    calibrate(1'b1, 32, "stream calibration");
+    begin
+      int kinds[6];
+      int codes[6];
+      bit alarms[6];
+      kinds = '{QUIET, PROBE_L1, PROBE_L2, QUIET, DONE_LOW, QUIET};
+      codes = '{32, 39, 25, 32, 32, 32};
+      alarms = '{1'b0, 1'b1, 1'b1, 1'b0, 1'b1, 1'b0};
+
+      wait_ready();
+      wait_until(next_opening($time) + 12);
+      det_req = 1'b1;
+      @(posedge clk);
+      accept_time = $time;
+      #1;
+      set_slot_state(kinds[0]);
+      check(!ready && !pass && !alarm, "stream: first request accepted");
+      wait_fire(fire_time);
+      check(fire_time == next_opening(accept_time), "stream: first slot opens after the acceptance");
+      for (int slot = 0; slot < 6; slot++)
+        stream_slot(fire_time + 30 * slot, codes[slot], alarms[slot], (slot < 5) ? kinds[slot + 1] : QUIET,
+                    slot == 5, $sformatf("stream slot %0d", slot));
+      repeat (9) @(posedge clk);
+      #1;
+      check(ready && !fire, "stream: no slot after det_req falls");
+    end
+
+    // A request raised again while the slot runs is chained too. The L1
+    // probe tells the second result from the first.
+    reset_line_model();
+    raise(1'b0, 1'b1, 12);
+    wait_fire(fire_time);
+    wait_until(fire_time + 25);
+    det_req = 1'b1;
+    wait_until(fire_time + 31);
+    probe_l1_ff = 40.0;
+    check(ready && pass && int'(pf1) == 32 && fire, "raised again: first result shown, fire stays high");
+    wait_until(fire_time + 35);
+    det_req = 1'b0;
+    wait_until(fire_time + 41);
+    check(!ready && !pass && !alarm && fire, "raised again: chained request accepted");
+    wait_until(fire_time + 61);
+    check(ready && alarm && !pass && int'(pf1) == 39 && !fire, "raised again: second result, stream ends");
+
+    // A detection request held through a calibration is chained onto it.
+    reset_line_model();
+    raise(1'b1, 1'b0, 12);
+    det_req = 1'b1;
+    wait_fire(fire_time);
+    wait_until(fire_time + 91);
+    probe_l2_ff = 40.0;
+    check(ready && pass && !alarm && int'(pf1) == 32, "after calibration: calibration result shown");
+    check(fire && !ref1_en && !ref2_en, "after calibration: detection slot opens with the references off");
+    wait_until(fire_time + 101);
+    check(!ready && !pass && !alarm, "after calibration: detection accepted");
+    wait_until(fire_time + 105);
+    det_req = 1'b0;
+    wait_until(fire_time + 121);
+    check(ready && alarm && !pass && int'(pf1) == 25 && !fire, "after calibration: detection result");
+
+    // Both requests high on the closing edge: no chain, the calibration wins.
+    reset_line_model();
+    raise(1'b0, 1'b1, 12);
+    wait_fire(fire_time);
+    wait_until(fire_time + 25);
+    cal_req = 1'b1;
+    det_req = 1'b1;
+    wait_until(fire_time + 31);
+    check(ready && pass && !fire, "both at the end: no chained detection");
+    wait_until(fire_time + 41);
+    cal_req = 1'b0;
+    det_req = 1'b0;
+    check(!ready && !pass, "both at the end: calibration accepted");
+    begin
+      time cal_fire;
+      wait_fire(cal_fire);
+      check(cal_fire == fire_time + 60, "both at the end: calibration served from the next slot");
+      #35;
+      check(ref1_en, "both at the end: calibration runs");
+    end
+    wait_ready();
+    check(pass && int'(pf1) == 32, "both at the end: calibration result");
+    repeat (9) @(posedge clk);
+    #1;
+    check(ready && !fire, "both at the end: detection dropped");
+
     // RESET DURING SERVICE
     raise(1'b1, 1'b0, 4);
     wait_fire(fire_time);
@@ -471,6 +617,8 @@ module ctrl_tb;
     // MONITORS
     check(late_changes == 0, $sformatf("fire and enables change only on opening edges (%0d late)", late_changes));
     check(both_high == 0, "alarm and pass never both high");
+    check(stale_results == 0, $sformatf("pass and alarm low whenever ready is low (%0d cycles)", stale_results));
+    check(late_results == 0, $sformatf("results only on opening edges (%0d late)", late_results));
 
     report();
     $finish;
