@@ -81,6 +81,13 @@ def via2(cell, x, y):
     box(cell, "m3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
+def chain_via(cell, x, y):
+    """met2 to met4, with the met3 landing grown to its minimum area."""
+    via2(cell, x, y)
+    via3(cell, x, y)
+    box(cell, "m3", x - 0.2, y - 0.31, x + 0.2, y + 0.31)
+
+
 def via3(cell, x, y):
     box(cell, "via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
     box(cell, "m3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
@@ -131,10 +138,14 @@ STAGE_WIDTH = 25.0
 ELEMENT_WIDTH = 12.5
 TRACK = {"a": 6.0, "b": 6.5, "c": 7.0, "d": 7.5}    # met1 channel over the logic nmos row
 VBN_Y = LOGIC_RAIL + 1.29
-# Both chains run between vdd shields alike, away from vbn and from each other
-CHAIN = {"f": VBN_Y + 1.7, "s": VBN_Y + 3.3}
-SHIELDS = (VBN_Y + 0.9, VBN_Y + 2.5, VBN_Y + 4.1)
 TOP_RAIL = LOGIC_RAIL + ELEMENT_TOP
+# The chain wires run alone on met4, with no shields. Shields 0.3 um away cost each chain
+# node about 6 fF, far more than the few tenths of coupling they took away.
+CHAIN = {"f": VBN_Y + 1.56, "s": VBN_Y + 4.06}
+CHAIN_WIDTH = 0.3
+# Straps cross the chain wires on met3, between these two heights
+HOP_LOW = VBN_Y + 0.8
+HOP_HIGH = TOP_RAIL - 1.1
 
 # Element, relative to its vss rail
 UNIT_X0 = 0.6
@@ -147,6 +158,7 @@ DRIVER_X = SWITCH_X + 0.99
 NMOS_Y = 2.4
 PMOS_Y = 5.3
 GAP_CUT = 4.63            # poly contacts between the element's nmos and pmos
+PIN_Y = LOGIC_RAIL + GAP_CUT + 0.085
 IN_X = SWITCH_X + 0.12
 OUT_X = DRIVER_X + 1.435
 
@@ -209,7 +221,6 @@ def element(name, units):
 
     # PINS
     stack(cell, IN_X, GAP_CUT + 0.085, 2)
-    box(cell, "m2", IN_X - 0.13, CHAIN["f"] - LOGIC_RAIL - 0.3, IN_X + 0.13, CHAIN["s"] - LOGIC_RAIL + 0.3)
     box(cell, "m2", OUT_X - 0.13, TRACK["a"] - LOGIC_RAIL - 0.2, OUT_X + 0.13, GAP_CUT + 0.085)
     return cell
 
@@ -300,9 +311,10 @@ def rail_stacks(cell, xs):
         for y in (0, LOGIC_RAIL, TOP_RAIL):
             via1(cell, x, y)
             via2(cell, x, y)
-        for y in (0, TOP_RAIL) + SHIELDS:
-            via3(cell, x, y)
-        box(cell, "m4", x - 0.3, 0, x + 0.3, TOP_RAIL)
+        via3(cell, x, 0)
+        via3(cell, x, HOP_LOW)
+        box(cell, "m4", x - 0.3, 0, x + 0.3, HOP_LOW)
+        box(cell, "m3", x - 0.3, HOP_LOW, x + 0.3, TOP_RAIL)
 
 
 def frame(cell, width):
@@ -320,17 +332,19 @@ def frame(cell, width):
     box(cell, "m3", 0, LOGIC_RAIL - 0.6, width, LOGIC_RAIL + 0.6)
     box(cell, "m3", 0, VBN_Y - 0.3, width, VBN_Y + 0.3)
     box(cell, "m3", 0, TOP_RAIL - 0.6, width, TOP_RAIL + 0.6)
-    for y in SHIELDS:
-        box(cell, "m3", 0, y - 0.3, width, y + 0.3)
     box(cell, "boundary", 0, -0.6, width, TOP_RAIL + 0.6)
 
 
 def chain_links(cell, first_track, second_track):
     """Chain wires from this column's element outputs to the next column's inputs."""
     for offset, name in ((0, first_track), (ELEMENT_WIDTH, second_track)):
-        via2(cell, offset + IN_X, CHAIN[name])
-        via2(cell, offset + OUT_X, CHAIN[name])
-        wire(cell, "m3", offset + OUT_X, CHAIN[name], offset + STAGE_WIDTH + IN_X, CHAIN[name], 0.4)
+        y = CHAIN[name]
+        for x in (offset + IN_X, offset + OUT_X):
+            chain_via(cell, x, y)
+        box(cell, "m2", offset + IN_X - 0.13, min(y, PIN_Y), offset + IN_X + 0.13, max(y, PIN_Y))
+        if y > PIN_Y:
+            box(cell, "m2", offset + OUT_X - 0.13, PIN_Y, offset + OUT_X + 0.13, y)
+        wire(cell, "m4", offset + OUT_X, y, offset + STAGE_WIDTH + IN_X, y, CHAIN_WIDTH)
 
 
 def tap_inputs(cell):
@@ -442,13 +456,13 @@ def done_gate(name):
     box(cell, "m2", done_x - 0.13, -0.6, done_x + 0.13, 1.5)
 
     # CHAIN ENDS
-    via2(cell, IN_X, CHAIN["f"])
+    chain_via(cell, IN_X, CHAIN["f"])
     box(cell, "m2", IN_X - 0.13, TRACK["a"], IN_X + 0.13, CHAIN["f"])
     via1(cell, IN_X, TRACK["a"])
     pad_to_track(cell, first_pad, "a")
     track(cell, "a", IN_X, first_pad)
     end_x = ELEMENT_WIDTH + IN_X
-    via2(cell, end_x, CHAIN["s"])
+    chain_via(cell, end_x, CHAIN["s"])
     box(cell, "m2", end_x - 0.13, TRACK["c"], end_x + 0.13, CHAIN["s"])
     via1(cell, end_x, TRACK["c"])
     pad_to_track(cell, second_pad, "c")
@@ -490,10 +504,20 @@ def decoupling(name):
     return cell, width
 
 
-def strap(cell, x, y_low, y_high):
-    via3(cell, x, y_low)
-    via3(cell, x, y_high)
-    box(cell, "m4", x - 0.3, y_low, x + 0.3, y_high)
+def bank_straps(cell, x):
+    """vbn and vss up to a bank, on met3 where they pass under the chain wires."""
+    vbn_x = x + 11.0
+    box(cell, "m3", vbn_x - 0.3, VBN_Y, vbn_x + 0.3, HOP_HIGH)
+    via3(cell, vbn_x, HOP_HIGH)
+    via3(cell, vbn_x, DC_BAR + 0.085)
+    box(cell, "m4", vbn_x - 0.3, HOP_HIGH, vbn_x + 0.3, DC_BAR + 0.085)
+
+    vss_x = x + 15.0
+    for y in (LOGIC_RAIL, HOP_LOW, HOP_HIGH, DC_RAIL):
+        via3(cell, vss_x, y)
+    box(cell, "m4", vss_x - 0.3, LOGIC_RAIL, vss_x + 0.3, HOP_LOW)
+    box(cell, "m3", vss_x - 0.3, HOP_LOW, vss_x + 0.3, HOP_HIGH)
+    box(cell, "m4", vss_x - 0.3, HOP_HIGH, vss_x + 0.3, DC_RAIL)
 
 
 # ARRAY
@@ -535,13 +559,12 @@ def build():
         start = STAGE_WIDTH * round(start / STAGE_WIDTH)
         place(top, bank, start, 0)
         for column_x in (start + STAGE_WIDTH * j for j in range(1, int(bank_width // STAGE_WIDTH))):
-            strap(top, column_x + 11.0, VBN_Y, DC_BAR + 0.085)
-            strap(top, column_x + 15.0, LOGIC_RAIL, DC_RAIL)
+            bank_straps(top, column_x)
 
     # PORTS
     for name in ("f", "s"):
-        wire(top, "m3", -1.0, CHAIN[name], (0 if name == "f" else ELEMENT_WIDTH) + IN_X, CHAIN[name], 0.4)
-        label(top, "m3", name + "in", -0.8, CHAIN[name])
+        wire(top, "m4", -1.0, CHAIN[name], (0 if name == "f" else ELEMENT_WIDTH) + IN_X, CHAIN[name], CHAIN_WIDTH)
+        label(top, "m4", name + "in", -0.8, CHAIN[name])
     label(top, "m3", "vdd", 2.0, 0)
     label(top, "m3", "vss", 2.0, LOGIC_RAIL)
     label(top, "m3", "vbn", 2.0, VBN_Y)
