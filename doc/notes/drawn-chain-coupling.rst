@@ -28,3 +28,8 @@ a node and the coupling to vbn to 0.17 fF. The nodes are balanced within
 0.1 fF (f20 10.03 fF, s20 10.11 fF, a5 10.04 fF, b5 9.98 fF), though the
 shields add about 2 fF to each. The chain bench at tt on that extraction
 reads an LSB of 23.51 ps, a fast element of 131.4 ps and code 31.
+
+The shields were later taken out, because they made the chain about 20 %
+slower than planned. The chain wires now run alone on met4, with a
+cross-chain coupling of about 0.4 fF to each neighbour. The note "Drawn
+chain slower than planned" gives the figures.
