@@ -30,6 +30,7 @@ shields add about 2 fF to each. The chain bench at tt on that extraction
 reads an LSB of 23.51 ps, a fast element of 131.4 ps and code 31.
 
 The shields were later taken out, because they made the chain about 20 %
-slower than planned. The chain wires now run alone on met4, with a
-cross-chain coupling of about 0.4 fF to each neighbour. The note "Drawn
-chain slower than planned" gives the figures.
+slower than the schematic with its wire estimates. The chain wires now
+run alone on met4, with a cross-chain coupling of about 0.4 fF to each
+neighbour. The note "Drawn chain slower than its wire estimates" gives
+the figures.

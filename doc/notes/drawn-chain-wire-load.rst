@@ -1,21 +1,22 @@
-Drawn chain slower than planned
-===============================
+Drawn chain slower than its wire estimates
+==========================================
 
 What failed
 -----------
 The extracted first cut of the drawn chain was about 20 % slower than the
 schematic with its wire estimates. The chain bench (run build/int_chain)
-read a fast element of 132.0 ps at tt against the 110 ps planned, and at
+read a fast element of 132.0 ps at tt against 110 ps on that schematic, and at
 ss_cold done did not rise within the bench's 16 ns. In the detector the
 chain starts about 2 ns after the test edge and the controller captures
 done 18 ns after it, so at ss_cold every detection would alarm.
 
 Cause
 -----
-The chain nodes carried about 10 fF of wiring each, where the plan
+The chain nodes carried about 10 fF of wiring each, where the schematic
 estimated 2.5 fF. In the first cut's extraction 6.1 fF of each came from
-the two vdd shields that ran 0.3 um beside every chain wire over its
-22.7 um run from one column to the next (f20 6.14 fF to vdd of 10.03 fF).
+the two vdd shields (see the note "Chain wires coupled to each other and
+to vbn") that ran 0.3 um beside every chain wire over its 22.7 um run
+from one column to the next (f20 6.14 fF to vdd of 10.03 fF).
 
 Taking the shields out does not bring the node down to the estimate.
 In Magic's sky130 rules the fringe of every metal is 37 to 41 aF/um on
@@ -23,11 +24,13 @@ each edge, so a free wire costs about 0.08 fF/um on any layer. The
 22.7 um wire alone is then about 1.8 fF, and the element's output, the
 drop to the tap buffer and the next element's input add about 3.5 fF.
 
-The starved node (mid) matters more per fF than the chain node. Adding
-0.5 fF to every mid node of the extraction (model, run build/hx_mid05)
-slowed the fast element at ss_cold by 4.1 ps and the slow one by 5.0 ps,
-and done no longer came within the bench's 16 ns. A chain node costs
-about 0.2 ns of done per fF at ss_cold, a mid node about 1 ns.
+The starved node (mid) matters more per fF than the chain node. We added
+0.5 fF to every mid node of the met4 extraction with the old pmos row
+(model, run build/hx_mid05). At ss_cold the fast element slowed by 4.1 ps
+and the slow one by 5.0 ps, and done no longer came within the bench's
+16 ns. Over 66 slow elements that is about 0.8 ns of done per fF of mid,
+against about 0.2 ns per fF of chain node (runs build/hx_v2_ss and
+build/hx_chain below).
 
 Fix
 ---
@@ -44,7 +47,8 @@ We made two changes to the layout, and none to the schematic.
   contacts between the rows keep the 0.235 um to p diffusion that Magic's
   licon.9 rule asks for.
 
-Node loads read from the extraction, in fF:
+Node loads read from the extractions of the first cut (commit f46d6b9)
+and of this revision, in fF:
 
 =======================  =============  =============
 node                     first cut      this revision
@@ -82,11 +86,14 @@ at ss_cold read 15.74 ns. A met3 cut with one shield below the fast wire
 
 Open
 ----
-Done at ss_cold is still 1.1 ns later than the 14.5 ns aimed for. By the
-figures above, even a chain node with no wiring would leave done near
-14.3 ns, so mid has to lose part of its load as well. Its 1.46 fF is mostly the
-driver's four gate fingers over field, their coupling to the drain li
-beside them (0.25 fF) and the switch's tail column (0.16 fF). Less of it
-needs a redrawn element, for example a driver with fewer, wider fingers
-in a taller row. A shorter stage pitch with the two elements stacked
-would also roughly halve the chain wire.
+Done at ss_cold is still 1.1 ns later than the 14.5 ns aimed for. The
+element's output, the tap drop and the next input hold about 3.5 fF of
+each chain node by the rules above, so the chain wiring cannot close the
+gap by itself, and mid has to lose part of its load as well.
+
+Of the 1.46 fF on mid, 0.91 fF goes to vss and vdd, most of it from the
+driver's four gate fingers over field by the rules above. The drain li
+beside those fingers takes 0.25 fF and the switch's tail column 0.16 fF.
+Less of it needs a redrawn element, for example a driver with fewer,
+wider fingers in a taller row. A shorter stage pitch with the two
+elements stacked would also roughly halve the chain wire.

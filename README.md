@@ -62,7 +62,7 @@ The chain, with its initial delay, latches, `done` gate and vbn decoupling, is d
 | schematic, no wire loads | 2,618 instances | 20.87 ps | 100.4 ps | 32 | 9.88 ns | 69 s | 2.3 GB |
 | extracted | 6,416 | 23.51 ps | 131.4 ps | 31 | 12.53 ns | 197 s | 5.3 GB |
 
-The table is of the first cut. The present layout runs the chain wires alone on met4 and passed the same sign-off with 5,795 fF of wiring. On its merged extraction the chain bench read an LSB of 23.03 ps, a fast element of 122.9 ps, code 31 and done at 11.81 ns at tt, and done at 15.59 ns at ss_cold (run build/hx_chain2, see the note "Drawn chain slower than planned").
+The table is of the first cut. The present layout runs the chain wires alone on met4 and passed the same sign-off with 5,795 fF of wiring. On its merged extraction the chain bench read an LSB of 23.03 ps, a fast element of 122.9 ps, code 31 and done at 11.81 ns at tt, and done at 15.59 ns at ss_cold (run build/hx_chain2, see the note "Drawn chain slower than its wire estimates").
 
 The extracted chain holds more than the 2.5 GB that one ngspice may take (see the note on the drawn chain's memory). `doc/vernier_chain_layout.png` shows the last delay column, the first stages and the start of a decoupling bank, drawn by `layout/render.py`.
 
