@@ -1,5 +1,3 @@
-"""Parallel transistors of a flat extracted netlist merged into one instance each."""
-
 import re
 
 DEVICE = re.compile(r"^[Xx]\S*\s")

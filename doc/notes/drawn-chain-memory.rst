@@ -19,11 +19,15 @@ units written with m. The memory follows the count of instances, at about
 
 Fix
 ---
-Not made. By hand we merged the extraction's parallel devices (same nets,
-w and l) into instances with m, which keeps every capacitor of the
-extraction: the 6,416 transistors became 2,460 instances. The chain bench
-at tt then held 2.2 GB and took 123 s of CPU against 197 s, and read an
-LSB of 23.52 ps and code 31 against 23.51 ps and code 31 unmerged. Such a
-netlist would be signed off through the cell's extracted key. It makes the
-units of one element share a single mismatch draw, as the schematic's m
-does, where Magic's netlist gives each unit its own draw.
+The simulated netlist is Magic's extraction with its parallel transistors
+merged (``make extracted``, which runs ``signoff extract`` and then
+``python3 -m pukeko.parallel``). Transistors that share model, w, l, gate,
+bulk and the drain-source pair become one instance with ``m`` and ``mult``
+set to their count, and every capacitor stays as extracted. The kit scales
+its mismatch by 1/sqrt(mult), so one draw for a merged starve device has the
+spread of the sum of its units' own draws, as the schematic's ``mult`` does.
+Both configurations name that netlist with the cell's ``extracted`` key, and
+sign-off matches it against the schematic. The 6,416 transistors became
+2,459 instances. The chain bench at tt then held 2.2 GB, took 123 s of CPU
+against 197 s, and read an LSB of 23.52 ps and code 31 against 23.51 ps and
+code 31 unmerged (first cut of the layout, build/hl_chain_merged, extracted).
