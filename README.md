@@ -85,9 +85,9 @@ A detect sample takes about 5.5 minutes, of which the latch search is 1.2 to 3.2
 
 ## Use
 
-`make` runs the function bench at typical through `signoff sim`. `make test` runs the tests: the pytest cases of the measurement code, the controller's co-simulation check, then `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending`. Other corners and benches run with `make bench-NAME CORNER=ss_cold`. Two benches are run by hand and recorded here, not in CI: `make bench-chain_step` (the step check of the chain against a 1 ps step) and `make jitter-check` (a seeded transient-noise run of 16 fast elements against the .noise estimate).
+`make` runs the function bench at typical through `signoff sim`. `make test` runs the tests: the pytest cases of the measurement code, the controller's co-simulation check, then draws the chain and writes its simulated netlist (`make extracted`: the layout script, `signoff extract`, and the merge of Magic's parallel transistors), then `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending`. Other corners and benches run with `make bench-NAME CORNER=ss_cold`. Two benches are run by hand and recorded here, not in CI: `make bench-chain_step` (the step check of the chain against a 1 ps step) and `make jitter-check` (a seeded transient-noise run of 16 fast elements against the .noise estimate).
 
-The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`), with ngspice 45, Icarus Verilog 13 and Verilator from `/usr/local/bin`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which is printed at the end of `make test`.
+The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`), with ngspice 45, Icarus Verilog 13, Verilator, Magic and netgen from `/usr/local/bin`, and a Python with the klayout module (`$PYTHON_EXE`) for the layout script. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which is printed at the end of `make test`.
 
 ## Layout of the repository
 
@@ -97,9 +97,9 @@ The project needs `signoff`, the sign-off tool installed on this machine (`signo
 | layout/ | the klayout.db script that draws the chain (`make layout`) and the script that renders its picture |
 | rtl/ | the calibration controller and its co-simulation wrapper |
 | benches/ | ngspice decks, the shared bench fixture, and the command benches that fill deck templates and compose their figures |
-| pukeko/ | measurement code (codes, composition, resolution, DNL and INL, margins, jitter, ngspice logs) |
+| pukeko/ | measurement code (codes, composition, resolution, DNL and INL, margins, the controller's alarm rule, jitter, ngspice logs) and the merge of the extraction's parallel transistors |
 | tests/ | pytest cases, controller benches, planted faults |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the detector's and the drawn chain's configurations, the locked limits and the pending list |
 | doc/ | controller, design review, notes on design failures |
 
 ## Controller flow
