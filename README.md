@@ -55,16 +55,17 @@ Crossed corners were run once outside CI with `signoff sim` (`--at vdd=... --at 
 
 ### Drawn chain
 
-The chain, with its initial delay, latches, `done` gate and vbn decoupling, is drawn by `layout/vernier_chain.py` as a row of 78 columns of 25 um (12 of the initial delay, then the dummy stages and the 64 stages) with the decoupling banks above it. `signoff run signoff/vernier_chain.toml` passed DRC, LVS (2,618 devices and 70 ports), extraction (6,511 fF of wiring) and the planted layout fault, in 4.7 CPU-minutes. The detector's configuration simulates the extraction wherever the chain appears. The chain bench at tt gave these figures (`signoff sim signoff/detector.toml chain --corner tt --samples 0`, with and without `--schematic`):
+The chain, with its initial delay, latches, `done` gate and vbn decoupling, is drawn by `layout/vernier_chain.py` as a row of 78 columns of 25 um (12 of the initial delay, then the dummy stages and the 64 stages) with the decoupling banks above it. The chain wires run alone on met4, and the fast and slow nodes are loaded alike within 0.1 fF (0.13 fF beside a decoupling bank). `signoff run signoff/vernier_chain.toml` passes DRC, LVS (2,618 devices and 70 ports), extraction (capacitance only) and the planted layout fault, and its own row reads the extracted chain's LSB at tt.
 
-| netlist | transistors | mean LSB | fast element | code unprobed | done | CPU | memory |
-|---|---|---|---|---|---|---|---|
-| schematic, no wire loads | 2,618 instances | 20.87 ps | 100.4 ps | 32 | 9.88 ns | 69 s | 2.3 GB |
-| extracted | 6,416 | 23.51 ps | 131.4 ps | 31 | 12.53 ns | 197 s | 5.3 GB |
+Magic writes each starve unit and finger as a transistor of its own, and ngspice holds about 0.85 MB for each, so a run of the raw extraction held 5.3 GB. `make extracted` merges the parallel transistors into instances with `m` and `mult` (the kit scales mismatch by 1/sqrt(mult)), keeps every capacitor, and both configurations name that netlist with the cell's `extracted` key, which sign-off matches against the schematic. The detector's configuration simulates it wherever the chain appears. The chain bench on it (`signoff sim signoff/detector.toml chain --corner tt,ss_cold,ff_hot --samples 0`, extracted, before the whole run below) gave:
 
-The table is of the first cut. The present layout runs the chain wires alone on met4 and passed the same sign-off with 5,795 fF of wiring. On its merged extraction the chain bench read an LSB of 23.03 ps, a fast element of 122.9 ps, code 31 and done at 11.81 ns at tt, and done at 15.59 ns at ss_cold (run build/hx_chain2, see the note "Drawn chain slower than its wire estimates").
+| corner | mean LSB | fast element | code unprobed | done after the bench edge |
+|---|---|---|---|---|
+| tt | 23.03 ps | 122.9 ps | 31 | 11.81 ns |
+| ss_cold | 23.51 ps | 169.9 ps | 31 | 15.59 ns |
+| ff_hot | 24.97 ps | 102.0 ps | 32 | 10.28 ns |
 
-The extracted chain holds more than the 2.5 GB that one ngspice may take (see the note on the drawn chain's memory). `doc/vernier_chain_layout.png` shows the last delay column, the first stages and the start of a decoupling bank, drawn by `layout/render.py`.
+The extracted chain is still about 11 % slower than the schematic with its former wire estimates (110 ps a fast element at tt), mostly from the element's switched node and the 25 um stage pitch, which is twice the planned one (note on the drawn chain's wire load). The latch search and the stage bench take the element, tap buffer and latch from the cells' schematics, which carry no wire load since the chain was drawn, and the extracted array's own latch offsets are not measured yet (pending). `doc/vernier_chain_layout.png` shows the last delay column, the first stages and the start of a decoupling bank, drawn by `layout/render.py`.
 
 ## Cost
 
