@@ -162,3 +162,18 @@ class Session:
         self.process.kill()
         self.process.wait()
         self.log.close()
+
+
+# REPORT
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def run_bench(main, name):
+    try:
+        main()
+    except (BenchError, ValueError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -2,13 +2,12 @@ import math
 import os
 import re
 import resource
-import sys
 import time
 
 import numpy as np
 
 import composition as cp
-from bench_tools import ROOT, BenchError, Session, deck, fill, run_decks, seconds, settings, states
+from bench_tools import ROOT, BenchError, deck, fill, print_figures, run_bench, run_decks, seconds, Session, settings, states
 from pukeko import bisect, codes, compose, jitter, linearity, margins, spicelog, waves
 
 STAGES = codes.STAGES
@@ -342,13 +341,8 @@ def main():
     }
     for imbalance, entry in calibration.items():
         figures |= {f"{key}_{imbalance}": entry[key] for key in ("b", "c1", "c2", "probe1", "probe2", "far1", "far2")}
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ValueError, OSError) as error:
-        print(f"detect: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "detect")

@@ -1,12 +1,11 @@
 import os
 import re
 import resource
-import sys
 
 import numpy as np
 
 import composition as cp
-from bench_tools import BenchError, deck, fill, run_decks, settings
+from bench_tools import BenchError, deck, fill, print_figures, run_bench, run_decks, settings
 from pukeko import alarm, compose
 
 PROBE = 40e-15
@@ -186,13 +185,8 @@ def main():
         for name, slot in found[condition].items():
             imbalance, _, change = name.partition("_")
             figures[f"{LABELS.get(change, change)}_{condition}_{imbalance}"] = slot.code
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ValueError, OSError) as error:
-        print(f"drift: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "drift")

@@ -1,12 +1,11 @@
 import math
 import os
-import sys
 
 import numpy as np
 
 import composition as cp
 import detect
-from bench_tools import ROOT, BenchError, deck, fill, run_decks, seconds, settings
+from bench_tools import ROOT, BenchError, deck, fill, run_bench, run_decks, seconds, settings
 from pukeko import jitter, spicelog
 
 STAGES = 16
@@ -62,8 +61,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ValueError, OSError) as error:
-        print(f"jitter_check: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "jitter_check")

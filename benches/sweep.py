@@ -1,10 +1,9 @@
 import os
-import sys
 
 import numpy as np
 
 import composition as cp
-from bench_tools import BenchError, run_decks, settings
+from bench_tools import BenchError, print_figures, run_bench, run_decks, settings
 from pukeko import compose, sweep
 
 STEP_FF = 5
@@ -58,15 +57,10 @@ def main():
     figures = sweep.figures(found) | {"code_minus100": latched[-100], "code_plus100": latched[100],
                                       "composition_error_lsb": error_lsb, "lsb_ps": lsb * 1e12}
     print(f"# chain input load {load * 1e15:.2f} fF; composed end codes {found[-100]} and {found[100]}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
     for cap, code in sorted(found.items()):
         print(f"code_{'m' if cap < 0 else 'p'}{abs(cap)} = {code}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ValueError, OSError) as error:
-        print(f"sweep: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "sweep")

@@ -129,7 +129,9 @@ Where a run is not built yet, the case stands in ``signoff/pending``.
      - The unprobed code is held within 1 code over supply and temperature
        at fixed process and mismatch, with S = 2 codes. Otherwise the
        resolution moves to about 5 fF per code, T = 4 and S = 3.
-     - drift bench (not built yet, pending)
+     - drift bench; it reads 2 to 4 codes of drift, with false alarms and
+       misses, because the LSB follows the supply and the line delay per
+       fF does not, and a finer resolution would not help (pending)
    * - 15
      - A drift bench that reruns the whole detector per temperature resets
        the controller, which recalibrates at the new temperature, so its
@@ -138,7 +140,7 @@ Where a run is not built yet, the case stands in ``signoff/pending``.
      - Each supply and temperature state is composed in its own analysis
        and the controller's rule for b, T and S is applied to the codes.
        The starve current cut to a third is an expected-alarm row.
-     - drift bench (not built yet, pending)
+     - drift bench (the starved case alarms at every corner)
    * - 16
      - A 20 fF sweep grid cannot show a 25 fF threshold or a 15 fF band,
        and checks the model only every three codes.

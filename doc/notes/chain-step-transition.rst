@@ -28,7 +28,28 @@ stage is a difference of two absolute times and keeps part of it.
 
 Fix
 ---
-Open. The chain bench stays at a 100 ps largest step for its LSB, code
-and done figures. A code transition needs a tighter charge tolerance or
-reltol tried against the 1 ps run, and the 5 ps setting already exceeds
-the chain bench's 2-minute aim.
+A tighter relative tolerance did what a smaller largest step did not. We
+ran the chain at tt (schematic, revision 2 chain with its rails strapped,
+scratch decks outside CI) against a run at a 1 ps step, reading the skew
+between the two edges at stages 0, 8 and so on to 64:
+
+=====================  =========  ===========================  ==========
+setting                LSB error  skew error (LSB), worst       analysis
+=====================  =========  ===========================  ==========
+100 ps, default        -0.35 %    -17.7 % (stage 8)             96 s
+10 ps, default         -0.25 %    +12.7 % (stage 64)            73 s
+100 ps, reltol 2e-4    -0.02 %    -2.2 % (stage 32)             100 s
+100 ps, trtol 1        -0.03 %    +2.8 % (stage 64)             176 s
+100 ps, reltol 1e-4    -0.01 %    +0.94 % to stage 56, +1.6 %   194 s
+                                  at stage 64
+100 ps, gear           -0.73 %    +32 % (stage 64)              163 s
+=====================  =========  ===========================  ==========
+
+The reference LSB is 22.24 ps. The chain bench now sets reltol to 1e-4,
+which holds every code transition that the range rows reach within 1 % of
+an LSB. The composed benches keep the 10 ps setting, because the tighter
+tolerance costs them about 2.6 times their chain runs' time; their skew
+error reaches 4.4 % of an LSB at stage 32, and stays open in the pending
+list. Runs of the detect bench's own chain and whole-detector decks at a
+1 ps step (tt, sample 1) left its shift error at 3.48 ps against 3.74 ps,
+so that error is not a step artefact.
