@@ -13,62 +13,74 @@ Every delay that sets the code is a charge moved by a current mirrored from the 
 
 ## Results
 
-The figures below come from the whole `make test` of this revision in a fresh clone (`.ci/run`, 8 cores) on the schematic, with the configuration's solver setting (`klu chgtol=1e-15`) unless a bench sets its own; other runs are named where they are used. No layout exists yet, so every figure is schematic. "Limit" is the specification's or, for own rows, the design's budget. That run ended in SIGNOFF OPEN: every failing row is in `signoff/pending`.
+The figures below come from the whole `make test` of this revision in a fresh clone (`.ci/run`, 8 cores, an empty HOME) on the schematic, with the configuration's solver setting (`klu chgtol=1e-15`) unless a bench sets its own; other runs are named where they are used. No figure here is extracted: the drawn chain is on a branch (see below). "Limit" is the specification's or, for own rows, the design's budget. That run ended in SIGNOFF OPEN: every failing row is in `signoff/pending`.
 
 | row | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| chain_lsb (own) | mean LSB of the chain | 20 to 30 ps | 22.2 ps | 22.2 ps | 25.2 ps | chain |
+| chain_lsb (own) | mean LSB of the chain | 20 to 30 ps | 22.2 ps | 22.3 ps | 25.2 ps | chain |
 | centre (chain bench) | code with equal chain inputs | 32 +/- 2 | 32 | 32 | 32 | chain |
-| done | chain decided after the edge | at most 16 ns | 10.8 ns | 14.1 ns | 9.5 ns | chain |
+| done | chain decided after the edge | at most 16 ns | 10.7 ns | 14.1 ns | 9.5 ns | chain |
 | stage_lsb (own) | LSB of one stage | 20 to 30 ps | 23.9 ps | | | stage |
 | stage_lsb_spread (own) | sigma over mean of the stage LSB, 30 samples | at most 0.12 | 0.090 | | | stage |
 | decision_offset (own) | sigma of the tap and latch offset, 30 samples | at most 0.06 LSB | 0.068 LSB (missed) | | | stage |
-| resolution | fF per code | 4 to 10 | 6.80 | 6.26 | 7.50 | sweep |
+| resolution | fF per code | 4 to 10 | 6.78 | 6.26 | 7.50 | sweep |
 | range_minus, range_plus | codes at 100 fF on L2 and on L1 | at least 1, at most 63 | 17, 46 | 16, 48 | 18, 45 | sweep (whole-detector points) |
-| sweep_composition (own) | composed against whole-detector skews | at most 0.25 LSB | 0.20 | 0.24 | 0.17 | sweep |
+| sweep_composition (own) | composed against whole-detector skews | at most 0.25 LSB | 0.20 | 0.24 | 0.18 | sweep |
 | dnl, inl | largest DNL and INL over samples 1 to 6 | 0.7 and 2 codes | 0.38 and 0.55 | 0.59 and 0.98 | 0.25 and 0.43 | detect |
-| alarm_40ff, quiet_12pct | smallest margins over the jitter, samples 1 to 6 | at least 3 sigma | 14.9 and 10.5 | 20.7 and 11.9 | 11.3 and 10.8 | detect |
-| latch_offset (own) | sigma of the 64 decision offsets, samples 1 to 6 | at most 0.06 LSB | 0.063 to 0.083 (missed) | 0.10 to 0.13 (missed) | 0.040 to 0.052 | detect |
-| detect_composition (own) | composed against the whole detector at -12 %, samples 1 to 6 | at most 0.25 LSB | 0.15 to 0.20 | 0.01 to 0.10 | 0.17 to 0.20 | detect |
-| detect_shift_error (own) | shifted chain times against the whole detector's, samples 1 to 6 | at most 0.5 ps | 3.1 to 4.1 ps (missed) | 0.14 to 2.0 ps (missed) | 3.8 to 4.6 ps (missed) | detect |
+| alarm_40ff, quiet_12pct | smallest margins over the jitter, samples 1 to 6 | at least 3 sigma | 14.8 and 10.4 | 20.6 and 11.9 | 11.3 and 10.9 | detect |
+| latch_offset (own) | sigma of the 64 decision offsets, samples 1 to 6 | at most 0.06 LSB | 0.063 to 0.083 (missed) | 0.10 to 0.13 (missed) | 0.040 to 0.051 | detect |
+| detect_composition (own) | composed against the whole detector at -12 %, samples 1 to 6 | at most 0.25 LSB | 0.16 to 0.21 | 0.01 to 0.10 | 0.17 to 0.20 | detect |
+| detect_shift_error (own) | shifted chain times against the whole detector's, samples 1 to 6 | at most 0.5 ps | 3.3 to 4.2 ps (missed) | 0.07 to 2.0 ps (missed) | 3.8 to 4.6 ps (missed) | detect |
 | centre_code (own) | unprobed code at 0 % imbalance, samples 1 to 6 | 30 to 34 | 30 to 33 | 30 to 34 | 30 to 33 | detect |
 | jitter | rms skew between a detection and its baseline, estimate from .noise, samples 1 to 6 | | 3.3 to 4.3 ps | 2.8 to 3.5 ps | 4.2 to 5.3 ps | detect |
-| startup | largest unit-current error after power-up | at most 5 % | 0.10 % | 0.09 % | 0.19 % | startup |
+| startup | largest unit-current error after power-up | at most 5 % | 0.19 % | 0.09 % | 0.11 % | startup |
 | bias_headroom (own) | smallest vds above vdsat in the mirror | at least 50 mV | 145 mV | 95 mV | 164 mV | bias |
 | bias_unit_n, bias_unit_pd (own) | unit currents | 9.5 to 10.5 uA | 10.14, 9.92 | 10.02, 9.70 | 10.21, 10.07 | bias |
 | bias_vbn_move (own) | vbn gate to source over a race | at most 1 mV | 1.6 mV (missed) | 1.1 mV (missed) | 2.3 mV (missed) | bias_race |
 | reference_off_load (own) | open switch load on a line | at most 8 fF | 2.99 fF | 3.16 fF | 3.03 fF | ref_switch |
 | function_typical, function_corners | right decisions of 3 | at least 3 | 3 | 3 | 3 | function |
-| energy | supply energy of one whole detection | at most 25 pJ | 36.6 pJ (missed) | | | function |
+| energy | supply energy of one detection slot, back to back | at most 25 pJ | 36.5 pJ (missed) | | | function |
+| drift_code (own) | largest move of the unprobed code between 1.62 V 85 C and 1.98 V 0 C | at most 1 code | 3 (missed) | 2 (missed) | 4 (missed) | drift |
+| drift_false_alarms, drift_misses (own) | unprobed alarms and 40 fF misses across the two states | 0 and 0 | 2 and 1 (missed) | 0 and 1 (missed) | 2 and 1 (missed) | drift |
+| drift_starved (own) | the bias cut to a third alarms, done after the edge | alarms | 25.5 ns | 25.9 ns | 25.8 ns | drift |
 
 In an earlier whole run three of the first four ss_cold samples stopped, each on one or two latches of the latch search still resolving at capture; the search now reads such a latch by the side of half supply that it has reached, and every sample ran.
 
-The function bench (reset, calibration, unprobed, 40 fF on L1, 40 fF on L2, with the controller through d_cosim) ran in the whole `make test` of this revision in a fresh clone. It calibrated to b = 32 at every corner, read 32 unprobed, 38, 38 and 37 with 40 fF on L1 and 26, 25 and 26 with 40 fF on L2 at tt, ss_cold and ff_hot, and made all three decisions right at each corner. A whole detection took 36.6 pJ at tt (29.0 pJ at ss_cold and 54.2 pJ at ff_hot, where the row does not apply).
+The function bench (reset, calibration, then three detections back to back: unprobed, 40 fF on L1, 40 fF on L2, with the controller through d_cosim) runs seven slots. A detection request held high on the edge that ends a slot chains the next detection into the next slot, so `det_req` held high gives one result a slot (doc/controller.rst). In the whole run it calibrated to b = 32 at every corner, read 32 unprobed, 38, 38 and 37 with 40 fF on L1 and 26, 25 and 26 with 40 fF on L2 at tt, ss_cold and ff_hot, and made all three decisions right at each corner. A detection slot took 36.5 pJ at tt (28.5 pJ at ss_cold and 54.0 pJ at ff_hot, where the row does not apply).
 
-The energy row reads the whole unprobed detection: the race, the reset wave that the return edge sends down the chain, which ends in the next slot, and one slot of bias. The first cut's 19.5 pJ and the 30.4 pJ of the first whole run of this revision were read over the 30 ns slot alone, which left out the end of the reset wave. No sizing of this element, tap buffer and latch meets both the energy and the matching rows: the sizings tried and their figures are in the note on energy per detection, and the row stands in the pending list. This revision must not be released until the energy is met.
+The energy row reads one detection slot of the back-to-back run: the middle detection's slot, which holds the race, one slot of bias and the previous detection's reset wave in place of its own (the reset wave that the return edge sends down the chain ends in the next slot), less the bench's own 10 uA reference branch. The first cut's 19.5 pJ was read over a slot that left out the end of the reset wave. No sizing of this element, tap buffer and latch meets both the energy and the matching rows: the sizings tried and their figures are in the note on energy per detection, and the row stands in the pending list. This revision must not be released until the energy is met.
 
-The step check (`make bench-chain_step`) compared the chain at tt against a 1 ps step, in the previous session, before the chain's rails were strapped. The chain bench's 100 ps largest step moved the LSB by -0.30 % and the skew at stage 32, which times a code transition, by -12.9 % of an LSB. The composed benches' 10 ps step moved them by -0.24 % and +4.3 % of an LSB. The aim is 1 % of an LSB, so this stays open.
+The step check compared the chain at tt against a 1 ps step (scratch decks of the chain bench's own netlist, schematic, outside CI; `make bench-chain_step` runs the same comparison). With reltol 1e-4, which the chain bench now sets, the LSB moved by -0.01 % and the skews at stages 0 to 56, which time the code transitions, by at most 0.94 % of an LSB (1.6 % at stage 64); the default tolerance had left them up to 18 % off. The composed benches keep the configuration's tolerance and a 10 ps largest step, which moved the skews by up to 4.4 % of an LSB at stage 32 and 12.7 % at stage 64, because reltol 1e-4 would cost their chain runs about 2.6 times the time. That stays open (note on the code transition moving with the largest step).
 
 `make jitter-check` ran 16 fast elements with seeded noise currents sized from .noise, on the schematic in the previous session: the estimate was 0.706 ps and the transient gave 0.845 ps, a ratio of 1.20, so the estimate held within 30 % for the white part. The flicker part is integrated from 1 Hz, which assumes the once-a-second recalibration that the controller does not do yet.
 
 Crossed corners were run once outside CI with `signoff sim` (`--at vdd=... --at temp=...` on the locked corners, and a scratch configuration with tt at resistors and capacitors high and low). Before the chain's rails were strapped, the chain bench read an LSB of 21.4 ps and code 34 at ss with 1.98 V and 85 C, 21.2 ps and code 32 at ff with 1.62 V and 0 C, and 22.1 ps and code 32 at tt with resistors and capacitors at either end. The reference switch's off load stayed between 2.8 and 3.1 fF. The bias and start-up benches held every row there too (headroom at least 131 mV, unit currents 9.78 to 10.03 uA, start-up error at most 0.11 %, on the first revision 2 unit). With the chain's rails strapped at every segment, the sweep bench then read 6.28 fF per code, end codes 17 and 49, code 33 unprobed and a composition error of 0.20 LSB at ss with 1.98 V and 85 C, and 6.82 fF per code, 17 and 46, code 32 and 0.21 LSB at ff with 1.62 V and 0 C. The bias race bench read 2.1 and 1.4 mV there, over its 1 mV as at the locked corners. Nothing else failed, but code 34 in the chain bench is at the edge of the centre's 32 +/- 2. The detect and function benches were not run at crossed corners.
 
+### Drift
+
+The drift bench (`benches/drift.py`) composes each supply and temperature state in its own runs, calibrates at 1.62 V and 85 C and detects at 1.98 V and 0 C and the reverse, at +12 % and -12 % imbalance with and without 40 fF probes, and applies the controller's rule to the codes, with `done` judged at the capture 18 ns after the test edge. In the whole run the unprobed code moved 3, 2 and 4 codes at tt, ss_cold and ff_hot against 1, with 2, 0 and 2 false alarms and one miss at every corner (each miss the 40 fF probe on L1 at +12 %, calibrated hot and detected cold). With the bias cut to a third, done came 25.5 to 25.9 ns after the edge and every corner alarmed. The LSB follows the supply and the temperature while the line delay per fF does not, and the chain's own centre moves between the two states. Reading the line at a supply-scaled trip did not help in 21 receivers, and a finer resolution would make the drift larger in codes (notes on the resolution moving with supply and temperature and on the chain's centre).
+
+### Drawn chain
+
+The chain is drawn by a klayout.db script on the branch `drawn-chain`, not in this revision. There it is clean in DRC and LVS against the chain's cells without their wire estimates, and its extraction, with Magic's parallel transistors merged so that a run holds 2.2 GB, was simulated in one whole run of every row. That run missed sweep_composition (0.26 to 0.31 LSB), detect_composition (0.28 LSB at ss_cold) and centre_code (29 at tt and 28 at ss_cold), and the function bench at ss_cold stopped on a time reversal in the controller's co-simulation, so the chain's cells here keep their wire estimates and the detector's rows simulate the schematic. The branch's notes give the figures and the open causes.
+
 ## Cost
 
-The whole `make test` of this revision in a fresh clone with an empty HOME (`.ci/run`, 8 cores) took 35 minutes and 232 CPU-minutes by the shell's own count, against the 200 CPU-minutes that a 2-core CI machine can afford. The table sums each bench's runs from the start and end times of their run folders in that run; every run is one single-threaded ngspice at a time, and up to eight ran side by side, so the minutes hold some waiting on a shared core.
+The whole `make test` of this revision in a fresh clone with an empty HOME (`.ci/run`, 8 cores) took 41 minutes and 280 CPU-minutes by the shell's own count, against the 200 CPU-minutes that a 2-core CI machine can afford. The table sums each bench's runs from the start and end times of their run folders in that run; every run is one single-threaded ngspice at a time, and up to eight ran side by side, so the minutes hold some waiting on a shared core.
 
 | bench | runs | minutes |
 |---|---|---|
-| detect | 18 | 98 |
-| function | 3 | 97 |
-| sweep | 3 | 16 |
-| stage | 33 | 6 |
-| chain (and its planted fault) | 3 + 3 | 5 + 4 |
-| bias_race | 3 | 4 |
-| flow | 1 | 3 |
+| detect | 18 | 112 |
+| function | 3 | 100 |
+| drift | 3 | 19 |
+| sweep | 3 | 17 |
+| chain (and its planted fault) | 3 + 3 | 12 + 10 |
+| stage | 33 | 7 |
+| bias_race | 3 | 5 |
+| flow | 1 | 4 |
 | logic, bias, startup, ref_switch | 10 | under 1 |
 
-A detect sample takes about 5.5 minutes, of which the latch search is 1.2 to 3.2. A function corner takes about 32 minutes, past the 25-minute cap of one run, and the controller accepts a detection only every other slot, so the bench cannot shrink to back-to-back detections yet. Both stand in the pending list (cpu_budget).
+A detect sample takes about 6 minutes, of which the latch search is 1.2 to 3.2. A function corner takes 30 to 35 minutes, past the 25-minute cap of one run, even at seven slots, because nearly all its time is in the six fired slots (note on the function bench's fired slots). The chain bench and its fault doubled with the step check's tighter tolerance. All of this stands in the pending list (cpu_budget).
 
 ## Use
 
