@@ -31,6 +31,20 @@ PRINT_STEP = 1e-12
 LOAD_GUESS = 5e-15  # chain input load before the chain run has measured it
 BIAS_CURRENT = 10e-6  # into the bias mirror
 
+PROBE = 40e-15
+
+# LINE CHANGES
+# Each change of a line state against its imbalanced lines alone
+CHANGES = {
+    "base": {},
+    "ref1": {"reference": 1},
+    "ref2": {"reference": 2},
+    "probe1": {"near1": PROBE},
+    "probe2": {"near2": PROBE},
+    "far1": {"far1": PROBE},
+    "far2": {"far2": PROBE},
+}
+
 PARAMETERS = ("scale1", "scale2", "near1", "near2", "far1", "far2", "enable1", "enable2")
 
 

@@ -8,21 +8,13 @@ import composition as cp
 from bench_tools import BenchError, deck, fill, print_figures, run_bench, run_decks, settings
 from pukeko import alarm, compose
 
-PROBE = 40e-15
-
 # SUPPLY AND TEMPERATURE STATES
 CONDITIONS = {"hot": (1.62, 85.0), "cold": (1.98, 0.0)}  # vdd (V), temperature (C)
 DIRECTIONS = (("hot", "cold"), ("cold", "hot"))  # calibrated at the first, detected at the second
 
 # LINE STATES
 IMBALANCES = {"m12": -0.12, "p12": 0.12}
-CHANGES = {
-    "base": {},
-    "ref1": {"reference": 1},
-    "ref2": {"reference": 2},
-    "probe1": {"near1": PROBE},
-    "probe2": {"near2": PROBE},
-}
+CHANGES = {name: cp.CHANGES[name] for name in ("base", "ref1", "ref2", "probe1", "probe2")}
 REFERENCE = "p12_base"  # skew of the chain run, as in detect
 LABELS = {"base": "b", "ref1": "c1", "ref2": "c2"}
 
