@@ -129,10 +129,9 @@ Where a run is not built yet, the case stands in ``signoff/pending``.
      - The unprobed code is held within 1 code over supply and temperature
        at fixed process and mismatch, with S = 2 codes. Otherwise the
        resolution moves to about 5 fF per code, T = 4 and S = 3.
-     - drift bench; its first run reads 2 to 4 codes of drift, with false
-       alarms and misses, because the LSB follows the supply and the line
-       delay per fF does not, and a finer resolution would not help
-       (pending)
+     - drift bench; it reads 2 to 4 codes of drift, with false alarms and
+       misses, because the LSB follows the supply and the line delay per
+       fF does not, and a finer resolution would not help (pending)
    * - 15
      - A drift bench that reruns the whole detector per temperature resets
        the controller, which recalibrates at the new temperature, so its
