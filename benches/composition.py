@@ -22,10 +22,10 @@ LISTED = ["bias_mirror", "edge_gate", "line_driver", "ref_switch", "vernier_chai
 # TIMES
 EDGE_AT = 0.2e-9
 FRONT_STOP = 6e-9  # after the edge; the line delay is at most 2.5 ns
-CHAIN_START = 0.3e-9  # earlier chain input edge
-CHAIN_STOP = 17e-9  # after the later input, if done never rises
+CHAIN_STOP = 17e-9  # after the front end's stop, if done never rises
 CAPTURE_MARGIN = 1e-9  # past done, in the whole detector
-CHARGE_WINDOW = 0.5e-9
+CHARGE_BEFORE = 0.25e-9  # chain input charge window around the input's edge
+CHARGE_AFTER = 0.5e-9
 LARGEST_STEP = 10e-12
 PRINT_STEP = 1e-12
 LOAD_GUESS = 5e-15  # chain input load before the chain run has measured it
@@ -107,17 +107,15 @@ def front_end_times(log, name, expected):
 
 # CHAIN RUN
 
-def chain_deck(bench, skew, bias=BIAS_CURRENT, stop=CHAIN_STOP):
-    """The chain alone with its fast input late by skew (s) against its slow input.
+def chain_deck(bench, state, bias=BIAS_CURRENT, stop=CHAIN_STOP):
+    """The chain on the front end's receivers at one line state.
 
-    The run ends once done has risen, or stop (s) after the later input.
+    The run ends once done has risen, or stop (s) after the front end's own stop.
     """
-    fast_at = CHAIN_START + max(skew, 0.0)
-    slow_at = CHAIN_START + max(-skew, 0.0)
-    values = common_values(bench) | {
-        "FAST_AT": seconds(fast_at), "SLOW_AT": seconds(slow_at),
-        "FAST_TO": seconds(fast_at + CHARGE_WINDOW), "SLOW_TO": seconds(slow_at + CHARGE_WINDOW),
-        "STOP": seconds(max(fast_at, slow_at) + stop), "DONE_LEVEL": f"{0.9 * bench['vdd']:g}", "BIAS": f"{bias:.6g}",
+    values = common_values(bench) | {name.upper(): f"{value:.6g}" for name, value in state.parameters().items()}
+    values |= {
+        "EDGE_AT": seconds(EDGE_AT), "STOP": seconds(EDGE_AT + FRONT_STOP + stop), "BIAS": f"{bias:.6g}",
+        "CHARGE_BEFORE": seconds(CHARGE_BEFORE), "CHARGE_AFTER": seconds(CHARGE_AFTER), "DONE_LEVEL": f"{0.9 * bench['vdd']:g}",
         "FAST_NODES": " ".join(stage_nodes("fast", "xchain.")), "SLOW_NODES": " ".join(stage_nodes("slow", "xchain.")),
     }
     return fill(deck("chain_run.sp"), values)

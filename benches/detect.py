@@ -260,15 +260,10 @@ def simulate(bench):
     line_states = all_states()
     folder = bench["dir"]
 
-    # REFERENCE SKEW
-    first = {REFERENCE: line_states[REFERENCE]}
-    log = run_decks(folder, {"detect_front_first": cp.front_end_deck(bench, first, cp.LOAD_GUESS)})["detect_front_first"]
-    guess = cp.front_end_times(log, "detect_front_first", list(first))
-
     # CHAIN RUN
     # A chain run, the latch array and the whole detector each hold over 2 GB, so the bench runs one
     # ngspice at a time, and sign-off can run several samples side by side.
-    log = run_decks(folder, {"detect_chain": cp.chain_deck(bench, compose.input_skew(*guess[REFERENCE]))})["detect_chain"]
+    log = run_decks(folder, {"detect_chain": cp.chain_deck(bench, line_states[REFERENCE])})["detect_chain"]
     reference, load = cp.read_chain(log, "detect_chain", bench["vdd"])
 
     # FRONT END AND LATCH OFFSETS

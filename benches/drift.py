@@ -15,14 +15,14 @@ DIRECTIONS = (("hot", "cold"), ("cold", "hot"))  # calibrated at the first, dete
 # LINE STATES
 IMBALANCES = {"m12": -0.12, "p12": 0.12}
 CHANGES = {name: cp.CHANGES[name] for name in ("base", "ref1", "ref2", "probe1", "probe2")}
-REFERENCE = "p12_base"  # skew of the chain run, as in detect
+REFERENCE = "p12_base"  # line state of the chain run, as in detect
 LABELS = {"base": "b", "ref1": "c1", "ref2": "c2"}
 
 # STARVED BIAS
 # The cut bias is tried at 1.98 V and 0 C, where done comes earliest.
 STARVED_AT = "cold"
 STARVED_BIAS = cp.BIAS_CURRENT / 3
-STARVED_STOP = 60e-9  # after the later chain input, well past the starved chain's done
+STARVED_STOP = 60e-9  # after the front end's stop, well past the starved chain's done
 
 # SLOT TIMING
 # The test edge rises 2 ns after the slot opens, and q and done are captured on the clock edge
@@ -72,17 +72,11 @@ def run(bench, name, text, analyses):
 
 
 def simulate(bench, wanted, bias=cp.BIAS_CURRENT, stop=cp.CHAIN_STOP, load=None):
-    """Front-end times of the wanted line states and the chain run at the reference skew, in one state."""
+    """Front-end times of the wanted line states and the chain run at the reference line state, in one condition."""
     prefix, cpu = f"drift_{bench['condition']}" + ("_starved" if bias != cp.BIAS_CURRENT else ""), 0.0
 
-    # REFERENCE SKEW
-    first = {REFERENCE: wanted[REFERENCE]}
-    log, used = run(bench, f"{prefix}_front_first", cp.front_end_deck(bench, first, load or cp.LOAD_GUESS, bias), 1)
-    guess = cp.front_end_times(log, f"{prefix}_front_first", list(first))[REFERENCE]
-    cpu += used
-
     # CHAIN RUN
-    log, used = run(bench, f"{prefix}_chain", cp.chain_deck(bench, compose.input_skew(*guess), bias, stop), 1)
+    log, used = run(bench, f"{prefix}_chain", cp.chain_deck(bench, wanted[REFERENCE], bias, stop), 1)
     reference, measured = cp.read_chain(log, f"{prefix}_chain", bench["vdd"])
     cpu += used
 

@@ -26,11 +26,8 @@ def main():
     line_states = {name: state for name, (_, state) in points.items()}
     folder = bench["dir"]
 
-    # CHAIN AT THE CENTRE SKEW
-    first = {"p0": line_states["p0"]}
-    log = run_decks(folder, {"sweep_front_first": cp.front_end_deck(bench, first, cp.LOAD_GUESS)})["sweep_front_first"]
-    guess = cp.front_end_times(log, "sweep_front_first", ["p0"])["p0"]
-    log = run_decks(folder, {"sweep_chain": cp.chain_deck(bench, compose.input_skew(*guess))})["sweep_chain"]
+    # CHAIN AT THE CENTRE
+    log = run_decks(folder, {"sweep_chain": cp.chain_deck(bench, line_states["p0"])})["sweep_chain"]
     chain, load = cp.read_chain(log, "sweep_chain", bench["vdd"])
 
     # FRONT END AND WHOLE DETECTOR

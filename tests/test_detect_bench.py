@@ -51,8 +51,9 @@ def test_every_template_fills(tmp_path):
     assert "foreach state p12_base 0_far2" in text
     assert "compose scale1_of values 1.12 1" in text
     assert "compose far2_of values 0 4e-14" in text
-    chain = composition.chain_deck(bench, -20e-12)
-    assert "vfast fast_s 0 pulse(0 {vdd} 3e-10 " in chain and "vslow slow_s 0 pulse(0 {vdd} 3.2e-10 " in chain
+    chain = composition.chain_deck(bench, states["0_far2"])
+    assert ".param scale1=1 scale2=1 near1=0 near2=0 far1=0 far2=4e-14 enable1=0 enable2=0" in chain
+    assert "integ i(vinf) from=$&charge_from" in chain and "@" not in chain
     assert "xchain.f64" in chain and "xchain.s0" in chain
     noise = detect.noise_deck(bench, 3e-15)
     assert "@" not in noise and f".include {ROOT}/cells/tap_buffer.spice" in noise

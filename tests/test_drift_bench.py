@@ -73,9 +73,10 @@ def test_drift_of_three_codes_alarms_one_way_and_misses_the_other():
 
 def test_starved_decks_take_the_cut_bias():
     bench = {"header": Path("/run/header.spice"), "netlist": Path("/run/cells.spice"), "dir": Path("/run"), "vdd": 1.98}
-    chain = drift.cp.chain_deck(bench, 0.0, drift.STARVED_BIAS, drift.STARVED_STOP)
+    reference = drift.line_states()[drift.REFERENCE]
+    chain = drift.cp.chain_deck(bench, reference, drift.STARVED_BIAS, drift.STARVED_STOP)
     assert "bench_bias current=3.33333e-06" in chain
-    assert "tran 1e-12 6.03e-08 0 1e-11" in chain
-    assert "bench_bias current=1e-05" in drift.cp.chain_deck(bench, 0.0)
+    assert "tran 1e-12 6.62e-08 0 1e-11" in chain
+    assert "bench_bias current=1e-05" in drift.cp.chain_deck(bench, reference)
     front = drift.cp.front_end_deck(bench, drift.line_states(), 3e-15, drift.STARVED_BIAS)
     assert "bench_bias current=3.33333e-06" in front
