@@ -28,7 +28,7 @@ CHARGE_BEFORE = 0.25e-9  # chain input charge window around the input's edge
 CHARGE_AFTER = 0.5e-9
 LARGEST_STEP = 10e-12
 PRINT_STEP = 1e-12
-LOAD_GUESS = 5e-15  # chain input load before the chain run has measured it
+LOAD_GUESS = 5e-15  # chain input load where no chain run has measured it
 BIAS_CURRENT = 10e-6  # into the bias mirror
 
 PROBE = 40e-15
@@ -87,10 +87,11 @@ def common_values(bench):
 
 # FRONT END
 
-def front_end_deck(bench, line_states, load, bias=BIAS_CURRENT):
+def front_end_deck(bench, line_states, loads, bias=BIAS_CURRENT):
+    """The front end for each line state, with loads = (fast, slow) chain input loads (F) on the receivers."""
     values = common_values(bench) | state_values(line_states)
-    values |= {"EDGE_AT": seconds(EDGE_AT), "STOP": seconds(EDGE_AT + FRONT_STOP), "LOAD": f"{load:.6g}",
-               "BIAS": f"{bias:.6g}"}
+    values |= {"EDGE_AT": seconds(EDGE_AT), "STOP": seconds(EDGE_AT + FRONT_STOP), "LOAD1": f"{loads[0]:.6g}",
+               "LOAD2": f"{loads[1]:.6g}", "BIAS": f"{bias:.6g}"}
     return fill(deck("front_end.sp"), values)
 
 
@@ -122,7 +123,7 @@ def chain_deck(bench, state, bias=BIAS_CURRENT, stop=CHAIN_STOP):
 
 
 def read_chain(log, name, vdd):
-    """ChainRun and the input load (F) taken from the charge into both chain inputs."""
+    """ChainRun and the (fast, slow) input loads (F) taken from the charge into each chain input."""
     found = states(log, name).get("chain")
     if found is None:
         raise BenchError(f"{name}: no chain state in the log")
@@ -136,7 +137,7 @@ def read_chain(log, name, vdd):
     loads = [charge_fin / vdd, charge_sin / vdd]
     if not all(0 < load < 100e-15 for load in loads):
         raise BenchError(f"{name}: chain input loads of {loads[0] * 1e15:.3g} and {loads[1] * 1e15:.3g} fF")
-    return run, float(np.mean(loads))
+    return run, tuple(loads)
 
 
 # WHOLE DETECTOR

@@ -264,10 +264,10 @@ def simulate(bench):
     # A chain run, the latch array and the whole detector each hold over 2 GB, so the bench runs one
     # ngspice at a time, and sign-off can run several samples side by side.
     log = run_decks(folder, {"detect_chain": cp.chain_deck(bench, line_states[REFERENCE])})["detect_chain"]
-    reference, load = cp.read_chain(log, "detect_chain", bench["vdd"])
+    reference, loads = cp.read_chain(log, "detect_chain", bench["vdd"])
 
     # FRONT END AND LATCH OFFSETS
-    log = run_decks(folder, {"detect_front": cp.front_end_deck(bench, line_states, load)})["detect_front"]
+    log = run_decks(folder, {"detect_front": cp.front_end_deck(bench, line_states, loads)})["detect_front"]
     front = cp.front_end_times(log, "detect_front", list(line_states))
     offsets = run_latches(bench)
 
@@ -276,14 +276,14 @@ def simulate(bench):
     # state there checks both the shift of the chain times and the composition with the front end.
     checks = {CHECKED: line_states[CHECKED]}
     logs = run_decks(folder, {"detect_detector": cp.detector_deck(bench, checks, front, cp.chain_duration(reference)),
-                              "detect_noise": noise_deck(bench, load)}, parallel=1)
+                              "detect_noise": noise_deck(bench, float(np.mean(loads)))}, parallel=1)
     detector = cp.read_detector(logs["detect_detector"], "detect_detector", list(checks), bench["vdd"])
-    return reference, load, offsets, front, detector, logs["detect_noise"]
+    return reference, loads, offsets, front, detector, logs["detect_noise"]
 
 
 def main():
     bench = settings(os.environ)
-    reference, load, (offsets, bracket), front, detector, noise_log = simulate(bench)
+    reference, loads, (offsets, bracket), front, detector, noise_log = simulate(bench)
 
     # TRANSITIONS
     levels = compose.transitions(reference, np.asarray(offsets) * 1e-12) * 1e12
@@ -318,7 +318,7 @@ def main():
           f"to latch {stage}, {len(pre_fast)} and {len(pre_slow)} pre-chain elements; white {white_ps:.3f} ps once for "
           f"the detection and once for its baseline, flicker {flicker_ps:.3f} ps from {FLICKER_FROM_HZ:g} Hz, which "
           "assumes a recalibration at least once a second, and the controller does not do that yet")
-    print(f"# chain input load {load * 1e15:.2f} fF, latch offsets bracketed to {bracket:.3f} ps")
+    print(f"# chain input loads {loads[0] * 1e15:.2f} and {loads[1] * 1e15:.2f} fF, latch offsets bracketed to {bracket:.3f} ps")
     figures = {
         "dnl_codes": chain.dnl_max,
         "inl_codes": chain.inl_max,

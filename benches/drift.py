@@ -71,7 +71,7 @@ def run(bench, name, text, analyses):
     return log, cpu
 
 
-def simulate(bench, wanted, bias=cp.BIAS_CURRENT, stop=cp.CHAIN_STOP, load=None):
+def simulate(bench, wanted, bias=cp.BIAS_CURRENT, stop=cp.CHAIN_STOP, loads=None):
     """Front-end times of the wanted line states and the chain run at the reference line state, in one condition."""
     prefix, cpu = f"drift_{bench['condition']}" + ("_starved" if bias != cp.BIAS_CURRENT else ""), 0.0
 
@@ -81,7 +81,7 @@ def simulate(bench, wanted, bias=cp.BIAS_CURRENT, stop=cp.CHAIN_STOP, load=None)
     cpu += used
 
     # FRONT END
-    log, used = run(bench, f"{prefix}_front", cp.front_end_deck(bench, wanted, load or measured, bias), len(wanted))
+    log, used = run(bench, f"{prefix}_front", cp.front_end_deck(bench, wanted, loads or measured, bias), len(wanted))
     front = cp.front_end_times(log, f"{prefix}_front", list(wanted))
     return reference, measured, front, cpu + used
 
@@ -135,9 +135,9 @@ def main():
     # SUPPLY AND TEMPERATURE STATES
     # ngspice holds one temperature a run, so each state composes its own front end and chain.
     for condition in CONDITIONS:
-        reference, load, front, used = simulate(condition_bench(bench, condition), wanted)
+        reference, loads, front, used = simulate(condition_bench(bench, condition), wanted)
         found[condition] = slots(reference, front)
-        runs[condition] = (reference, load, front)
+        runs[condition] = (reference, loads, front)
         cpu += used
 
     # STARVED BIAS
@@ -156,11 +156,11 @@ def main():
     drift = max(abs(found["hot"][f"{imbalance}_base"].code - found["cold"][f"{imbalance}_base"].code) for imbalance in IMBALANCES)
     for line in notes:
         print(line)
-    for condition, (reference, load, front) in runs.items():
+    for condition, (reference, loads, front) in runs.items():
         vdd, temperature = CONDITIONS[condition]
         duration = cp.chain_duration(reference)
         latest = max(done_after_edge(pair, duration) for pair in front.values())
-        print(f"# {condition}: {vdd:g} V, {temperature:g} C, chain input load {load * 1e15:.2f} fF, "
+        print(f"# {condition}: {vdd:g} V, {temperature:g} C, chain input loads {loads[0] * 1e15:.2f} and {loads[1] * 1e15:.2f} fF, "
               f"LSB {np.mean(compose.stage_lsbs(reference)) * 1e12:.2f} ps, done {latest * 1e9:.2f} ns after the edge")
     print(f"# starved at {STARVED_AT}, bias {STARVED_BIAS * 1e6:.2f} uA: done {starved_done * 1e9:.2f} ns after the edge, "
           f"captured at {CAPTURE_AFTER_EDGE * 1e9:g} ns; codes "

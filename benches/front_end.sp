@@ -38,9 +38,10 @@ xfar1 l1_in bench_probe c={far1}
 xfar2 l2_in bench_probe c={far2}
 
 * CHAIN INPUT LOAD
-* The input charge of vernier_chain, measured in the chain run, stands in for the chain on each receiver.
-cload1 fin_l1 0 @LOAD@
-cload2 fin_l2 0 @LOAD@
+* The input charge of each chain input, measured in the chain run, stands in for the chain on its
+* receiver. The drawn chain's two inputs differ by about 1.5 fF, which would skew a shared load by 2.5 ps.
+cload1 fin_l1 0 @LOAD1@
+cload2 fin_l2 0 @LOAD2@
 xseen gated 0 0 vdl vdl seen sky130_fd_sc_hd__buf_1
 
 .control

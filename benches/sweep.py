@@ -28,11 +28,11 @@ def main():
 
     # CHAIN AT THE CENTRE
     log = run_decks(folder, {"sweep_chain": cp.chain_deck(bench, line_states["p0"])})["sweep_chain"]
-    chain, load = cp.read_chain(log, "sweep_chain", bench["vdd"])
+    chain, loads = cp.read_chain(log, "sweep_chain", bench["vdd"])
 
     # FRONT END AND WHOLE DETECTOR
     checks = {name: line_states[name] for name, (cap, _) in points.items() if cap in DETECTOR_POINTS}
-    log = run_decks(folder, {"sweep_front": cp.front_end_deck(bench, line_states, load)})["sweep_front"]
+    log = run_decks(folder, {"sweep_front": cp.front_end_deck(bench, line_states, loads)})["sweep_front"]
     front = cp.front_end_times(log, "sweep_front", list(line_states))
     logs = {"sweep_detector": cp.detector_deck(bench, checks, front, cp.chain_duration(chain))}
     logs = run_decks(folder, logs)
@@ -53,7 +53,7 @@ def main():
 
     figures = sweep.figures(found) | {"code_minus100": latched[-100], "code_plus100": latched[100],
                                       "composition_error_lsb": error_lsb, "lsb_ps": lsb * 1e12}
-    print(f"# chain input load {load * 1e15:.2f} fF; composed end codes {found[-100]} and {found[100]}")
+    print(f"# chain input loads {loads[0] * 1e15:.2f} and {loads[1] * 1e15:.2f} fF; composed end codes {found[-100]} and {found[100]}")
     print_figures(figures)
     for cap, code in sorted(found.items()):
         print(f"code_{'m' if cap < 0 else 'p'}{abs(cap)} = {code}")

@@ -47,7 +47,8 @@ def test_every_template_fills(tmp_path):
     netlist.write_text(".subckt vernier_chain fin sin\n.ends\n")
     bench = {"header": Path("/run/header.spice"), "netlist": netlist, "dir": Path("/run"), "vdd": 1.8}
     states = {name: detect.state_of(name) for name in ("p12_base", "0_far2")}
-    text = composition.front_end_deck(bench, states, 3e-15)
+    text = composition.front_end_deck(bench, states, (3e-15, 4e-15))
+    assert "cload1 fin_l1 0 3e-15" in text and "cload2 fin_l2 0 4e-15" in text
     assert "foreach state p12_base 0_far2" in text
     assert "compose scale1_of values 1.12 1" in text
     assert "compose far2_of values 0 4e-14" in text
@@ -106,8 +107,8 @@ def test_front_end_times_need_every_state():
         composition.front_end_times(log.replace("sin = 1.0e-9\n", ""), "front", ["a", "b"])
 
 
-def chain_log(fin, sin, fast, slow, charge=3e-15 * 1.8):
-    rows = ["state chain", f"fin = {fin:.9e}", f"sin = {sin:.9e}", f"charge_fin = {charge:.6e}", f"charge_sin = {charge:.6e}",
+def chain_log(fin, sin, fast, slow, charge=3e-15 * 1.8, slow_charge=4e-15 * 1.8):
+    rows = ["state chain", f"fin = {fin:.9e}", f"sin = {sin:.9e}", f"charge_fin = {charge:.6e}", f"charge_sin = {slow_charge:.6e}",
             f"done_at = {max(fast[-1], slow[-1]) + 0.2e-9:.9e}"]
     rows += [f"f{stage} = {value:.9e}" for stage, value in enumerate(fast)]
     rows += [f"s{stage} = {value:.9e}" for stage, value in enumerate(slow)]
@@ -117,8 +118,8 @@ def chain_log(fin, sin, fast, slow, charge=3e-15 * 1.8):
 def test_read_chain():
     stages = np.arange(65)
     fast, slow = 1e-9 + 80e-12 * (stages + 1), 1e-9 + 100e-12 * (stages + 1)
-    run, load = composition.read_chain(chain_log(1e-9, 1e-9, fast, slow), "chain", 1.8)
-    assert load == pytest.approx(3e-15)
+    run, loads = composition.read_chain(chain_log(1e-9, 1e-9, fast, slow), "chain", 1.8)
+    assert loads == pytest.approx((3e-15, 4e-15))
     assert np.allclose(compose.stage_lsbs(run), 20e-12)
     assert composition.chain_duration(run) == pytest.approx(100e-12 * 65 + 0.2e-9)
     with pytest.raises(bench_tools.BenchError, match="no value for s64"):

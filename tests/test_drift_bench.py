@@ -78,5 +78,5 @@ def test_starved_decks_take_the_cut_bias():
     assert "bench_bias current=3.33333e-06" in chain
     assert "tran 1e-12 6.62e-08 0 1e-11" in chain
     assert "bench_bias current=1e-05" in drift.cp.chain_deck(bench, reference)
-    front = drift.cp.front_end_deck(bench, drift.line_states(), 3e-15, drift.STARVED_BIAS)
+    front = drift.cp.front_end_deck(bench, drift.line_states(), (3e-15, 3e-15), drift.STARVED_BIAS)
     assert "bench_bias current=3.33333e-06" in front
