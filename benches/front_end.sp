@@ -39,7 +39,7 @@ xfar2 l2_in bench_probe c={far2}
 
 * CHAIN INPUT LOAD
 * The input charge of each chain input, measured in the chain run, stands in for the chain on its
-* receiver. The drawn chain's two inputs differ by about 1.5 fF, which would skew a shared load by 2.5 ps.
+* receiver. The drawn chain's two inputs differ by about 0.9 fF, which a shared load turns into 2.5 ps of skew.
 cload1 fin_l1 0 @LOAD1@
 cload2 fin_l2 0 @LOAD2@
 xseen gated 0 0 vdl vdl seen sky130_fd_sc_hd__buf_1
