@@ -151,7 +151,7 @@ class Session:
         self.name, self.count = name, 0
         self.process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-p"], cwd=folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.command([f"source {name}.sp"])
+        self.opening = self.command([f"source {name}.sp"])  # what the deck's own control section printed
 
     def command(self, lines):
         self.count += 1

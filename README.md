@@ -62,7 +62,7 @@ The drift bench (`benches/drift.py`) composes each supply and temperature state 
 
 ### Drawn chain
 
-The chain, with its initial delay, latches, `done` gate and vbn decoupling, is drawn by `layout/vernier_chain.py` as a row of 78 columns of 25 um (12 of the initial delay, then the dummy stages and the 64 stages) with the decoupling banks above it. The chain wires run alone on met4, and the fast and slow nodes are loaded alike within 0.1 fF (0.13 fF beside a decoupling bank). `signoff run signoff/vernier_chain.toml` passes DRC, LVS (2,618 devices and 70 ports), extraction (capacitance only) and the planted layout fault, and its own row reads the extracted chain's LSB at tt.
+The chain, with its initial delay, latches, `done` gate and vbn decoupling, is drawn by `layout/vernier_chain.py` as a row of 78 columns of 25 um (12 of the initial delay, then the dummy stages and the 64 stages) with the decoupling banks above it. The chain wires run alone on met4, and the fast and slow nodes are loaded alike within 0.1 fF (0.13 fF beside a decoupling bank). `signoff run signoff/vernier_chain.toml` passes DRC, LVS (2,618 devices and 70 ports), extraction (capacitance only) and the planted layout fault, and its own rows read the extracted chain's LSB at tt and check three code transitions that the detect bench predicts against the extracted chain's own latches (note on the code transitions of the extracted chain).
 
 Magic writes each starve unit and finger as a transistor of its own, and ngspice holds about 0.85 MB for each, so a run of the raw extraction held 5.3 GB. `make extracted` merges the parallel transistors into instances with `m` and `mult` (the kit scales mismatch by 1/sqrt(mult)), keeps every capacitor, and both configurations name that netlist with the cell's `extracted` key, which sign-off matches against the schematic. The detector's configuration simulates it wherever the chain appears. The chain bench on it (`signoff sim signoff/detector.toml chain --corner tt,ss_cold,ff_hot --samples 0`, extracted, before the whole run below) gave:
 
