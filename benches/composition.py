@@ -23,6 +23,8 @@ LISTED = ["bias_mirror", "edge_gate", "line_driver", "ref_switch", "vernier_chai
 EDGE_AT = 0.2e-9
 FRONT_STOP = 6e-9  # after the edge; the line delay is at most 2.5 ns
 CHAIN_STOP = 17e-9  # after the front end's stop, if done never rises
+CHAIN_START = 0.3e-9  # earlier input edge of a chain run from kit buffers
+CHARGE_WINDOW = 0.5e-9  # from each kit buffer's source edge
 CAPTURE_MARGIN = 1e-9  # past done, in the whole detector
 CHARGE_BEFORE = 0.25e-9  # chain input charge window around the input's edge
 CHARGE_AFTER = 0.5e-9
@@ -120,6 +122,23 @@ def chain_deck(bench, state, bias=BIAS_CURRENT, stop=CHAIN_STOP):
         "FAST_NODES": " ".join(stage_nodes("fast", "xchain.")), "SLOW_NODES": " ".join(stage_nodes("slow", "xchain.")),
     }
     return fill(deck("chain_run.sp"), values)
+
+
+def edge_chain_deck(bench, skew, bias=BIAS_CURRENT, stop=CHAIN_STOP):
+    """The chain alone from kit buffers, with its fast input late by skew (s) against its slow input.
+
+    The input skew can be set at will here, but the buffers' edges are sharper than the receivers'.
+    The run ends once done has risen, or stop (s) after the later input.
+    """
+    fast_at = CHAIN_START + max(skew, 0.0)
+    slow_at = CHAIN_START + max(-skew, 0.0)
+    values = common_values(bench) | {
+        "FAST_AT": seconds(fast_at), "SLOW_AT": seconds(slow_at),
+        "FAST_TO": seconds(fast_at + CHARGE_WINDOW), "SLOW_TO": seconds(slow_at + CHARGE_WINDOW),
+        "STOP": seconds(max(fast_at, slow_at) + stop), "DONE_LEVEL": f"{0.9 * bench['vdd']:g}", "BIAS": f"{bias:.6g}",
+        "FAST_NODES": " ".join(stage_nodes("fast", "xchain.")), "SLOW_NODES": " ".join(stage_nodes("slow", "xchain.")),
+    }
+    return fill(deck("chain_edges.sp"), values)
 
 
 def read_chain(log, name, vdd):

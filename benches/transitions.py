@@ -209,17 +209,18 @@ def measure(bench, reference_skew, largest, stages=None, bracket=BRACKET_LSB, ha
         offsets, latch_bracket = detect.run_latches(bench)
 
         # CHAIN RUN
-        # The races reuse the chain run's circuit in the same ngspice, so the deck is parsed once.
-        chain_text = cp.chain_deck(bench, reference_skew)
+        # The races set their input skews at will, so the prediction's chain run takes kit buffers' edges
+        # as the races do. The races reuse its circuit in the same ngspice, so the deck is parsed once.
+        chain_text = cp.edge_chain_deck(bench, reference_skew)
         session = Session(folder, f"{name}_chain", chain_text)
         try:
-            reference, load = cp.read_chain(session.opening, f"{name}_chain", bench["vdd"])
+            reference, loads = cp.read_chain(session.opening, f"{name}_chain", bench["vdd"])
             levels = compose.transitions(reference, np.asarray(offsets) * 1e-12)
             lsb = float(np.mean(compose.stage_lsbs(reference)))
 
             # CENTRE
             centre = {CENTRE: detect.state_of(CENTRE)}
-            log = run_decks(folder, {f"{name}_front": cp.front_end_deck(bench, centre, load)})[f"{name}_front"]
+            log = run_decks(folder, {f"{name}_front": cp.front_end_deck(bench, centre, loads)})[f"{name}_front"]
             centre_skew = compose.input_skew(*cp.front_end_times(log, f"{name}_front", [CENTRE])[CENTRE])
             found, centre_code = checked_stages(levels, centre_skew)
             stages = stages or found
@@ -248,7 +249,7 @@ def measure(bench, reference_skew, largest, stages=None, bracket=BRACKET_LSB, ha
               f"{(observed - width / 2) * 1e12:.2f} and {(observed + width / 2) * 1e12:.2f} ps, "
               f"at most {distances[-1]:.3f} LSB away", flush=True)
     print(f"# {len(races.records)} races at {largest * 1e12:g} ps, latch offsets bracketed to {latch_bracket:.3f} ps, "
-          f"chain input load {load * 1e15:.2f} fF", flush=True)
+          f"chain input loads {loads[0] * 1e15:.2f} and {loads[1] * 1e15:.2f} fF", flush=True)
     return {"stages": stages, "errors": np.array(errors), "widths": np.array(widths), "distances": np.array(distances),
             "lsb": lsb, "centre": centre_code}
 
@@ -262,7 +263,7 @@ def main():
 
     # REFERENCE SKEW
     first = {detect.REFERENCE: detect.state_of(detect.REFERENCE)}
-    log = run_decks(bench["dir"], {"transitions_front_first": cp.front_end_deck(bench, first, cp.LOAD_GUESS)})
+    log = run_decks(bench["dir"], {"transitions_front_first": cp.front_end_deck(bench, first, (cp.LOAD_GUESS, cp.LOAD_GUESS))})
     guess = cp.front_end_times(log["transitions_front_first"], "transitions_front_first", list(first))
     reference_skew = compose.input_skew(*guess[detect.REFERENCE])
 

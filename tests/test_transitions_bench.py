@@ -133,7 +133,7 @@ def chain_text(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt vernier_chain fin sin\n.ends\n")
     bench = {"header": Path("/run/header.spice"), "netlist": netlist, "dir": Path("/run"), "vdd": 1.8}
-    return composition.chain_deck(bench, 0.2e-9)
+    return composition.edge_chain_deck(bench, 0.2e-9)
 
 
 def test_race_commands_fill_from_the_chain_deck(tmp_path):
