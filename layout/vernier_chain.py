@@ -139,10 +139,11 @@ ELEMENT_WIDTH = 12.5
 TRACK = {"a": 6.0, "b": 6.5, "c": 7.0, "d": 7.5}    # met1 channel over the logic nmos row
 VBN_Y = LOGIC_RAIL + 1.29
 TOP_RAIL = LOGIC_RAIL + ELEMENT_TOP
-# The chain wires run alone on met4, with no shields. Shields 0.3 um away cost each chain
-# node about 6 fF, far more than the few tenths of coupling they took away.
+# One vdd shield runs on met4 halfway between the two chain wires, so that neither chain's delays
+# follow the other's timing. Shields 0.3 um beside each wire cost each chain node about 6 fF.
 CHAIN = {"f": VBN_Y + 1.56, "s": VBN_Y + 4.06}
 CHAIN_WIDTH = 0.3
+SHIELD_Y = (CHAIN["f"] + CHAIN["s"]) / 2
 # Straps cross the chain wires on met3, between these two heights
 HOP_LOW = VBN_Y + 0.8
 HOP_HIGH = TOP_RAIL - 1.1
@@ -313,6 +314,7 @@ def rail_stacks(cell, xs):
             via2(cell, x, y)
         via3(cell, x, 0)
         via3(cell, x, HOP_LOW)
+        via3(cell, x, SHIELD_Y)
         box(cell, "m4", x - 0.3, 0, x + 0.3, HOP_LOW)
         box(cell, "m3", x - 0.3, HOP_LOW, x + 0.3, TOP_RAIL)
 
@@ -332,6 +334,7 @@ def frame(cell, width):
     box(cell, "m3", 0, LOGIC_RAIL - 0.6, width, LOGIC_RAIL + 0.6)
     box(cell, "m3", 0, VBN_Y - 0.3, width, VBN_Y + 0.3)
     box(cell, "m3", 0, TOP_RAIL - 0.6, width, TOP_RAIL + 0.6)
+    box(cell, "m4", 0, SHIELD_Y - CHAIN_WIDTH / 2, width, SHIELD_Y + CHAIN_WIDTH / 2)
     box(cell, "boundary", 0, -0.6, width, TOP_RAIL + 0.6)
 
 
@@ -391,11 +394,20 @@ def stage(name, first, second, half):
     track(cell, "c", left + PAD["cross"], right(PAD["output"]))
 
     # OUTPUT BUFFER
-    x = AXIS + HALF_WIDTH + 1.5
+    # The latch output switches while the slow chain node still rises, and where its track ran
+    # beside and under that node's drop to the tap it took 0.38 fF from it. The buffer now sits
+    # 2 um clear of the drop, and the track passes under it in li, below a vss plate on met1.
+    drop = OUT_X + ELEMENT_WIDTH
+    x = drop + 4.0
     columns, gates = inverter_column(cell, x, 0.84, 0.42)
     strap_to_track(cell, left + STRAP["output"], "d")
     pad_to_track(cell, x + 0.12, "d")
-    track(cell, "d", left + STRAP["output"] + 0.085, x + 0.12)
+    track(cell, "d", left + STRAP["output"] + 0.085, drop - 0.7)
+    track(cell, "d", drop + 0.7, x + 0.12)
+    for end in (drop - 0.7, drop + 0.7):
+        mcon(cell, end, TRACK["d"])
+    box(cell, "li", drop - 0.865, TRACK["d"] - 0.085, drop + 0.865, TRACK["d"] + 0.085)
+    box(cell, "m1", drop - 0.33, TRACK["c"] - 0.1, drop + 0.33, LOGIC_RAIL)
     driver, _ = inverter_column(cell, x + 0.99, 2.0, 1.0)
     box(cell, "li", columns[1], PAD_CUT - 0.04, x + 0.99 + END, PAD_CUT + CUT + 0.04)
     q_x = driver[1] + 0.085
@@ -523,6 +535,7 @@ def bank_straps(cell, x):
 # ARRAY
 PRE_STAGES = 12
 STAGES = 66
+PIN_STUB = 1.0
 
 
 def build():
@@ -562,9 +575,12 @@ def build():
             bank_straps(top, column_x)
 
     # PORTS
+    # Each input pin is a short stub beside its first element, so that both inputs carry the
+    # same wire. A pin at the array's left end gave sin 12.5 um more met4 than fin.
     for name in ("f", "s"):
-        wire(top, "m4", -1.0, CHAIN[name], (0 if name == "f" else ELEMENT_WIDTH) + IN_X, CHAIN[name], CHAIN_WIDTH)
-        label(top, "m4", name + "in", -0.8, CHAIN[name])
+        end = (0 if name == "f" else ELEMENT_WIDTH) + IN_X
+        wire(top, "m4", end - PIN_STUB, CHAIN[name], end, CHAIN[name], CHAIN_WIDTH)
+        label(top, "m4", name + "in", end - PIN_STUB + 0.2, CHAIN[name])
     label(top, "m3", "vdd", 2.0, 0)
     label(top, "m3", "vss", 2.0, LOGIC_RAIL)
     label(top, "m3", "vbn", 2.0, VBN_Y)
