@@ -140,7 +140,8 @@ TRACK = {"a": 6.0, "b": 6.5, "c": 7.0, "d": 7.5}    # met1 channel over the logi
 VBN_Y = LOGIC_RAIL + 1.29
 TOP_RAIL = LOGIC_RAIL + ELEMENT_TOP
 # One vdd shield runs on met4 halfway between the two chain wires, so that neither chain's delays
-# follow the other's timing. Shields 0.3 um beside each wire cost each chain node about 6 fF.
+# follow the other's timing. It costs each chain node 0.6 fF, where two shields 0.3 um beside each
+# wire cost about 6 fF.
 CHAIN = {"f": VBN_Y + 1.56, "s": VBN_Y + 4.06}
 CHAIN_WIDTH = 0.3
 SHIELD_Y = (CHAIN["f"] + CHAIN["s"]) / 2
@@ -394,19 +395,20 @@ def stage(name, first, second, half):
     track(cell, "c", left + PAD["cross"], right(PAD["output"]))
 
     # OUTPUT BUFFER
-    # The latch output switches while the slow chain node still rises, and where its track ran
-    # beside and under that node's drop to the tap it took 0.38 fF from it. The buffer now sits
-    # 2 um clear of the drop, and the track passes under it in li, below a vss plate on met1.
+    # The latch output switches while the slow chain node can still be rising, so it is kept off
+    # that node's drop to the tap. The buffer sits 4 um right of the drop, and the track passes
+    # under the drop in li, below a vss plate on met1. Beside the drop it took 0.38 fF.
     drop = OUT_X + ELEMENT_WIDTH
+    jump = 0.7
     x = drop + 4.0
     columns, gates = inverter_column(cell, x, 0.84, 0.42)
     strap_to_track(cell, left + STRAP["output"], "d")
     pad_to_track(cell, x + 0.12, "d")
-    track(cell, "d", left + STRAP["output"] + 0.085, drop - 0.7)
-    track(cell, "d", drop + 0.7, x + 0.12)
-    for end in (drop - 0.7, drop + 0.7):
+    track(cell, "d", left + STRAP["output"] + 0.085, drop - jump)
+    track(cell, "d", drop + jump, x + 0.12)
+    for end in (drop - jump, drop + jump):
         mcon(cell, end, TRACK["d"])
-    box(cell, "li", drop - 0.865, TRACK["d"] - 0.085, drop + 0.865, TRACK["d"] + 0.085)
+    box(cell, "li", drop - jump - 0.165, TRACK["d"] - 0.085, drop + jump + 0.165, TRACK["d"] + 0.085)
     box(cell, "m1", drop - 0.33, TRACK["c"] - 0.1, drop + 0.33, LOGIC_RAIL)
     driver, _ = inverter_column(cell, x + 0.99, 2.0, 1.0)
     box(cell, "li", columns[1], PAD_CUT - 0.04, x + 0.99 + END, PAD_CUT + CUT + 0.04)
@@ -576,7 +578,7 @@ def build():
 
     # PORTS
     # Each input pin is a short stub beside its first element, so that both inputs carry the
-    # same wire. A pin at the array's left end gave sin 12.5 um more met4 than fin.
+    # same wire. Pins at the array's left end would give sin 12.5 um more met4 than fin.
     for name in ("f", "s"):
         end = (0 if name == "f" else ELEMENT_WIDTH) + IN_X
         wire(top, "m4", end - PIN_STUB, CHAIN[name], end, CHAIN[name], CHAIN_WIDTH)

@@ -30,7 +30,13 @@ shields add about 2 fF to each. The chain bench at tt on that extraction
 reads an LSB of 23.51 ps, a fast element of 131.4 ps and code 31.
 
 The shields were later taken out, because they made the chain about 20 %
-slower than the schematic with its wire estimates. The chain wires now
-run alone on met4, with a cross-chain coupling of about 0.4 fF to each
+slower than the schematic with its wire estimates. The chain wires then
+ran alone on met4, with a cross-chain coupling of about 0.4 fF to each
 neighbour. The note "Drawn chain slower than its wire estimates" gives
 the figures.
+
+That coupling kept the extracted chain from shifting rigidly with the
+input skew, so one vdd shield now runs on met4 halfway between the two
+wires. It brings the cross-chain coupling down to 0.03 fF and costs each
+chain node 0.58 fF (note "Extracted chain did not shift rigidly with its
+input skew").

@@ -27,19 +27,33 @@ drift 2 codes at every corner with no false alarm and no miss, energy
 
 Cause
 -----
-Not settled. The composition error grew after the shields were taken off
-the chain wires, which raised the coupling between the two chains to about
-0.4 fF a node each way and to vbn to about 0.5 fF: a chain whose delays
-depend on the other chain's timing does not shift rigidly with the input
-skew, which is what the composition assumes. The first cut of the layout,
-with shields, read 0.19 LSB at tt on the sweep and 0.05 to 0.11 LSB on two
-detect samples, but its chain was slower still (done 16.7 ns at ss_cold).
-The centre falls because the extracted pre-chain paths are not loaded alike
-with the stage nodes, so t0 is about one code short.
+The extracted chain's delays followed the other chain's timing, so it did
+not shift rigidly with the input skew, which is what the composition
+assumes. Two couplings did it: the two met4 chain wires, about 0.4 fF a
+node each way, and the latch output track beside the slow element's drop
+to its tap, 0.375 fF. The first cut of the layout, with shields, read
+0.19 LSB at tt on the sweep and 0.05 to 0.11 LSB on two detect samples,
+but its chain was slower still (done 16.7 ns at ss_cold).
+
+The centre was low for two reasons. The sin pin's wire was 12.5 um longer
+than fin's, which made sin cross 11 ps late from equal drivers, and t0
+measured from the inputs was 740.5 ps at tt, against 748.5 ps with the
+shield and equal pins (scratch chain runs at tt). The initial
+delay's a and b nodes were loaded like the stage nodes within 0.13 fF,
+so their load was not the cause. The note "Extracted chain did not shift
+rigidly with its input skew" gives the runs.
 
 Fix
 ---
-Open. The layout needs the chain wires shielded from each other without the
-first cut's load, for example a shield between the two chains only, and the
-pre-chain re-centred on the extraction. The time reversal needs a look at
+One vdd shield runs on met4 between the two chain wires, the latch output
+track is kept off the slow drop, and both input pins are equal stubs
+beside their first elements (same note). On that layout the sweep reads a
+composition error of 0.07, 0.15 and 0.12 LSB at tt, ss_cold and ff_hot
+(run build/hl_sweep, extracted). The detect bench at ss_cold reads a
+composition error of 0.03 to 0.22 LSB over five samples, and centre codes
+from 28 to 34 (run build/hl_detect, extracted). Sample 3 found no
+operating point, and sample 5 reads 28 from mismatch in the front
+end and the chain, so centre_code stays open.
+
+The time reversal in the function bench is still open. It needs a look at
 the co-simulation's step control.

@@ -86,7 +86,13 @@ at ss_cold read 15.74 ns. A met3 cut with one shield below the fast wire
 
 Open
 ----
-Done at ss_cold is still 1.1 ns later than the 14.5 ns aimed for. The
+The revision that followed put one vdd shield halfway between the two
+chain wires and moved the latch output away from the slow drop (note
+"Extracted chain did not shift rigidly with its input skew"). Each chain
+node then carries 7.2 fF, and done at ss_cold reads 15.75 ns (run
+build/hl_chain, extracted).
+
+Done at ss_cold is still 1.1 to 1.3 ns later than the 14.5 ns aimed for. The
 element's output, the tap drop and the next input hold about 3.5 fF of
 each chain node by the rules above, so the chain wiring cannot close the
 gap by itself, and mid has to lose part of its load as well.

@@ -62,17 +62,19 @@ The drift bench (`benches/drift.py`) composes each supply and temperature state 
 
 ### Drawn chain
 
-The chain, with its initial delay, latches, `done` gate and vbn decoupling, is drawn by `layout/vernier_chain.py` as a row of 78 columns of 25 um (12 of the initial delay, then the dummy stages and the 64 stages) with the decoupling banks above it. The chain wires run alone on met4, and the fast and slow nodes are loaded alike within 0.1 fF (0.13 fF beside a decoupling bank). `signoff run signoff/vernier_chain.toml` passes DRC, LVS (2,618 devices and 70 ports), extraction (capacitance only) and the planted layout fault, and its own row reads the extracted chain's LSB at tt.
+The chain, with its initial delay, latches, `done` gate and vbn decoupling, is drawn by `layout/vernier_chain.py` as a row of 78 columns of 25 um (12 of the initial delay, then the dummy stages and the 64 stages) with the decoupling banks above it. The chain wires run on met4 with a vdd shield halfway between them, so that neither chain's delays follow the other's timing, and the fast and slow nodes are loaded alike within 0.16 fF. `signoff run signoff/vernier_chain.toml` passes DRC, LVS (2,618 devices and 70 ports), extraction (capacitance only) and the planted layout fault, and its own row reads the extracted chain's LSB at tt.
 
-Magic writes each starve unit and finger as a transistor of its own, and ngspice holds about 0.85 MB for each, so a run of the raw extraction held 5.3 GB. `make extracted` merges the parallel transistors into instances with `m` and `mult` (the kit scales mismatch by 1/sqrt(mult)), keeps every capacitor, and both configurations name that netlist with the cell's `extracted` key, which sign-off matches against the schematic. The detector's configuration simulates it wherever the chain appears. The chain bench on it (`signoff sim signoff/detector.toml chain --corner tt,ss_cold,ff_hot --samples 0`, extracted, before the whole run below) gave:
+Magic writes each starve unit and finger as a transistor of its own, and ngspice holds about 0.85 MB for each, so a run of the raw extraction held 5.3 GB. `make extracted` merges the parallel transistors into instances with `m` and `mult` (the kit scales mismatch by 1/sqrt(mult)), keeps every capacitor, and both configurations name that netlist with the cell's `extracted` key, which sign-off matches against the schematic. The detector's configuration simulates it wherever the chain appears. The chain bench on it (`signoff sim signoff/detector.toml chain --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/hl_chain`, extracted, run on the shielded layout after the whole run below) gave:
 
 | corner | mean LSB | fast element | code unprobed | done after the bench edge |
 |---|---|---|---|---|
-| tt | 23.03 ps | 122.9 ps | 31 | 11.81 ns |
-| ss_cold | 23.51 ps | 169.9 ps | 31 | 15.59 ns |
-| ff_hot | 24.97 ps | 102.0 ps | 32 | 10.28 ns |
+| tt | 22.96 ps | 124.4 ps | 32 | 11.92 ns |
+| ss_cold | 23.43 ps | 172.3 ps | 32 | 15.75 ns |
+| ff_hot | 24.84 ps | 103.2 ps | 33 | 10.35 ns |
 
-The extracted chain is still about 11 % slower than the schematic with its former wire estimates (110 ps a fast element at tt), mostly from the element's switched node and the 25 um stage pitch, which is twice the planned one (note on the drawn chain's wire load). The latch search and the stage bench take the element, tap buffer and latch from the cells' schematics, which carry no wire load since the chain was drawn, and the extracted array's own latch offsets are not measured yet (pending). `doc/vernier_chain_layout.png` shows the last delay column, the first stages and the start of a decoupling bank, drawn by `layout/render.py`.
+On the same netlist the sweep's composition error reads 0.07, 0.15 and 0.12 LSB at tt, ss_cold and ff_hot (build/hl_sweep), and the detect bench at ss_cold reads 0.03 to 0.22 LSB over five samples with centre codes from 28 to 34, while sample 3 found no operating point (build/hl_detect). The note on the chain that did not shift rigidly gives the causes and the node loads.
+
+The extracted chain is still about 13 % slower than the schematic with its former wire estimates (110 ps a fast element at tt), mostly from the element's switched node and the 25 um stage pitch, which is twice the planned one (note on the drawn chain's wire load). The latch search and the stage bench take the element, tap buffer and latch from the cells' schematics, which carry no wire load since the chain was drawn, and the extracted array's own latch offsets are not measured yet (pending). `doc/vernier_chain_layout.png` shows the last delay column, the first stages and the start of a decoupling bank, drawn by `layout/render.py`.
 
 ## Cost
 
