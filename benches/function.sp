@@ -75,7 +75,11 @@ actrl [lo lo lo lo lo lo lo lo done_d
 + q_d16 q_d15 q_d14 q_d13 q_d12 q_d11 q_d10 q_d9 q_d8 q_d7 q_d6 q_d5 q_d4 q_d3 q_d2 q_d1
 + edge_seen det_req cal_req rst_n clk]
 + [ready pass alarm pf6 pf5 pf4 pf3 pf2 pf1 pf0 ref2_d ref1_d fire_d] null controller
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/detector_ctrl.vvp"] delay=10p
+* The delay stands for the controller's clock-to-output delay and must stay above the
+* largest step (100 ps). A change raised inside an accepted step then lands after it.
+* With a shorter delay d_cosim cuts the step back to just after the change, and if
+* ngspice cuts it once more below that time, Icarus is asked to run backwards.
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/detector_ctrl.vvp"] delay=200p
 adac [fire_d ref1_d ref2_d ready pass alarm pf6 pf5 pf4 pf3 pf2 pf1 pf0]
 + [fire_a ref1_a ref2_a ready_a pass_a alarm_a pfa6 pfa5 pfa4 pfa3 pfa2 pfa1 pfa0] dac
 .model dac dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
@@ -84,6 +88,10 @@ adac [fire_d ref1_d ref2_d ready pass alarm pf6 pf5 pf4 pf3 pf2 pf1 pf0]
 .control
 save v(ready_a) v(pass_a) v(alarm_a) v(pfa0) v(pfa1) v(pfa2) v(pfa3) v(pfa4) v(pfa5) v(pfa6) i(vsup) v(l1_in) v(l2_in) v(done)
 * The largest step is held apart from the print step, with breakpoints at every bench edge.
+* ngspice lowers trtol from 7 to 1 for the whole circuit once it holds XSPICE devices.
+* Against trtol 1, trtol 3 holds every code with 0.6 of the time points, whereas trtol 7
+* moved the code with 40 fF on L2 by one at tt.
+set xtrtol=3
 tran 100p 233n 0 100p
 
 * RESULTS

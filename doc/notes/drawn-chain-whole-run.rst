@@ -41,5 +41,6 @@ Fix
 ---
 Open. The layout needs the chain wires shielded from each other without the
 first cut's load, for example a shield between the two chains only, and the
-pre-chain re-centred on the extraction. The time reversal needs a look at
-the co-simulation's step control.
+pre-chain re-centred on the extraction. The time reversal came from the
+controller model's 10 ps delay and is fixed in the function bench (note on
+the time reversal and step count of the function bench).

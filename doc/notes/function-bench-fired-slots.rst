@@ -21,6 +21,10 @@ minutes at these step settings.
 
 Fix
 ---
-None yet. Cutting quiet time cannot bring a corner under 25 minutes
+Cutting quiet time cannot bring a corner under 25 minutes
 with the step settings of the bench (``tran 100p ... 0 100p``,
 chgtol=1e-15). That needs fewer fired slots or fewer time points a slot.
+
+The bench later took fewer time points a slot by raising trtol to 3,
+which ngspice lowers to 1 for a circuit with XSPICE devices (note on the
+time reversal and step count of the function bench).
