@@ -52,8 +52,9 @@ composition error of 0.07, 0.15 and 0.12 LSB at tt, ss_cold and ff_hot
 (run build/hl_sweep, extracted). The detect bench at ss_cold reads a
 composition error of 0.03 to 0.22 LSB over five samples, and centre codes
 from 28 to 34 (run build/hl_detect, extracted). Sample 3 found no
-operating point, which 1 Tohm from every node to ground mends (note on the
-chain's shift with the input skew gives the run), and sample 5 reads 28
+operating point. A rerun of that sample's whole-detector deck by hand with
+1 Tohm from every node to ground found it by gmin stepping, so both
+configurations now set rshunt=1e12. Sample 5 reads 28
 from mismatch in the front end and the chain, so centre_code stays open.
 
 The time reversal came from the controller model's 10 ps delay and is
