@@ -92,7 +92,9 @@ Where a run is not built yet, the case stands in ``signoff/pending``.
      - major
      - The drawn chain gets its layout key and a configuration of kind
        analog.
-     - not built yet (pending)
+     - the detector's rows simulate the drawn chain's extraction, and its
+       own configuration checks DRC, LVS, its LSB, three code transitions
+       and a planted layout fault
    * - 11
      - A plain NMOS cascode leaves the vbp branch in triode at the slow,
        cold corner with 1.62 V.
@@ -120,7 +122,8 @@ Where a run is not built yet, the case stands in ``signoff/pending``.
        tap-output times at one reference skew, and check the composition
        against a few whole-detector states of their own.
      - CPU table in the README from the CI log, composition error rows;
-       the function bench still overruns, pending
+       a function corner now fits the cap of one run, but make test is
+       still over its budget, pending
    * - 14
      - With T = 3 and a centre that wanders 2 codes over supply and
        temperature, a calibration at one end of the range and a detection
@@ -166,8 +169,10 @@ Where a run is not built yet, the case stands in ``signoff/pending``.
      - Offsets are to be measured on the extracted tap buffers and latches
        with their in-array wiring, and some code transitions confirmed at
        the extracted chain's q outputs.
-     - not built yet: the chain is drawn and its extraction simulated, but
-       the latch search still takes the cells' schematics (pending)
+     - transitions bench on the drawn chain's configuration: three
+       predicted transitions bracketed on the extracted chain's own
+       latches within 0.25 LSB at tt; the detect bench's latch search
+       still takes the cells' schematics
    * - R3
      - ``ready`` was undefined, so a host could take the previous pass as
        the result of a new detection.
