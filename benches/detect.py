@@ -11,20 +11,11 @@ from bench_tools import ROOT, BenchError, chain_parts, deck, fill, part_includes
 from pukeko import bisect, codes, compose, jitter, linearity, margins, spicelog, waves
 
 STAGES = codes.STAGES
-PROBE = 40e-15
 
 # LINE STATES
 IMBALANCES = {"m12": -0.12, "0": 0.0, "p12": 0.12}
-CHANGES = {
-    "base": {},
-    "ref1": {"reference": 1},
-    "ref2": {"reference": 2},
-    "probe1": {"near1": PROBE},
-    "probe2": {"near2": PROBE},
-    "far1": {"far1": PROBE},
-    "far2": {"far2": PROBE},
-}
-REFERENCE = "p12_base"  # skew of the chain run that every state borrows
+CHANGES = cp.CHANGES
+REFERENCE = "p12_base"  # line state of the chain run that every state borrows
 CHECKED = "m12_base"  # whole-detector state that checks the shift and the composition
 
 # LATCH OFFSETS

@@ -98,3 +98,12 @@ and the races move together: the chain run's stage 18 edges came 2.7 to
 took 3,645 s of CPU. It ran before the races were
 set from the nearest run, which changes the skews raced and not the
 step settings.
+
+Shielded layout
+---------------
+The runs above are on the extraction of the layout before the vdd shield
+went between the chain wires. In the whole run of make test on the
+shielded layout's extraction the row read 0.230, 0.235 and 0.230 LSB at
+stages 18, 33 and 45 (predicted -332.88, 10.95 and 286.65 ps), with
+every transition inside its bracket, in 10.5 CPU-minutes. The step check
+was not run again on that extraction.

@@ -13,90 +13,86 @@ Every delay that sets the code is a charge moved by a current mirrored from the 
 
 ## Results
 
-The figures below come from the whole `make test` of this revision in a fresh clone (`.ci/run`, 8 cores) on the schematic, with the configuration's solver setting (`klu chgtol=1e-15`) unless a bench sets its own; other runs are named where they are used. That run predates the drawn chain, so every figure in its tables is schematic. "Limit" is the specification's or, for own rows, the design's budget. That run ended in SIGNOFF OPEN: every failing row is in `signoff/pending`.
+The figures below come from the whole `make test` of this revision in a fresh clone (`.ci/run`, 8 cores, an empty HOME), with the configuration's solver setting (`klu chgtol=1e-15 rshunt=1e12`) unless a bench sets its own; other runs are named where they are used. Every bench that holds the chain (chain, sweep, detect, drift, function, bias_race and the chain's own configuration) simulates the drawn chain's extraction, capacitance only, with Magic's parallel transistors merged. The stage, bias, start-up and reference-switch benches hold no chain and simulate the cells' schematics. "Limit" is the specification's or, for own rows, the design's budget. That run ended in SIGNOFF OPEN: every failing row is in `signoff/pending`.
 
 | row | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|
-| chain_lsb (own) | mean LSB of the chain | 20 to 30 ps | 22.2 ps | 22.3 ps | 25.2 ps | chain |
-| centre (chain bench) | code with equal chain inputs | 32 +/- 2 | 32 | 32 | 32 | chain |
-| done | chain decided after the edge | at most 16 ns | 10.7 ns | 14.1 ns | 9.5 ns | chain |
-| stage_lsb (own) | LSB of one stage | 20 to 30 ps | 23.9 ps | | | stage |
-| stage_lsb_spread (own) | sigma over mean of the stage LSB, 30 samples | at most 0.12 | 0.090 | | | stage |
-| decision_offset (own) | sigma of the tap and latch offset, 30 samples | at most 0.06 LSB | 0.068 LSB (missed) | | | stage |
-| resolution | fF per code | 4 to 10 | 6.78 | 6.26 | 7.50 | sweep |
-| range_minus, range_plus | codes at 100 fF on L2 and on L1 | at least 1, at most 63 | 17, 46 | 16, 48 | 18, 45 | sweep (whole-detector points) |
-| sweep_composition (own) | composed against whole-detector skews | at most 0.25 LSB | 0.20 | 0.24 | 0.18 | sweep |
-| dnl, inl | largest DNL and INL over samples 1 to 6 | 0.7 and 2 codes | 0.38 and 0.55 | 0.59 and 0.98 | 0.25 and 0.43 | detect |
-| alarm_40ff, quiet_12pct | smallest margins over the jitter, samples 1 to 6 | at least 3 sigma | 14.8 and 10.4 | 20.6 and 11.9 | 11.3 and 10.9 | detect |
-| latch_offset (own) | sigma of the 64 decision offsets, samples 1 to 6 | at most 0.06 LSB | 0.063 to 0.083 (missed) | 0.10 to 0.13 (missed) | 0.040 to 0.051 | detect |
-| detect_composition (own) | composed against the whole detector at -12 %, samples 1 to 6 | at most 0.25 LSB | 0.16 to 0.21 | 0.01 to 0.10 | 0.17 to 0.20 | detect |
-| detect_shift_error (own) | shifted chain times against the whole detector's, samples 1 to 6 | at most 0.5 ps | 3.3 to 4.2 ps (missed) | 0.07 to 2.0 ps (missed) | 3.8 to 4.6 ps (missed) | detect |
-| centre_code (own) | unprobed code at 0 % imbalance, samples 1 to 6 | 30 to 34 | 30 to 33 | 30 to 34 | 30 to 33 | detect |
-| jitter | rms skew between a detection and its baseline, estimate from .noise, samples 1 to 6 | | 3.3 to 4.3 ps | 2.8 to 3.5 ps | 4.2 to 5.3 ps | detect |
-| startup | largest unit-current error after power-up | at most 5 % | 0.19 % | 0.09 % | 0.11 % | startup |
-| bias_headroom (own) | smallest vds above vdsat in the mirror | at least 50 mV | 145 mV | 95 mV | 164 mV | bias |
-| bias_unit_n, bias_unit_pd (own) | unit currents | 9.5 to 10.5 uA | 10.14, 9.92 | 10.02, 9.70 | 10.21, 10.07 | bias |
-| bias_vbn_move (own) | vbn gate to source over a race | at most 1 mV | 1.6 mV (missed) | 1.1 mV (missed) | 2.3 mV (missed) | bias_race |
-| reference_off_load (own) | open switch load on a line | at most 8 fF | 2.99 fF | 3.16 fF | 3.03 fF | ref_switch |
+| chain_lsb (own) | mean LSB of the chain, extracted | 20 to 30 ps | 22.96 ps | 23.43 ps | 24.84 ps | chain |
+| centre (chain bench) | code with equal chain inputs, extracted | 32 +/- 2 | 32 | 32 | 33 | chain |
+| done | chain decided after the edge, extracted | at most 16 ns | 11.9 ns | 15.8 ns | 10.4 ns | chain |
+| stage_lsb (own) | LSB of one stage, schematic cells | 20 to 30 ps | 22.5 ps | | | stage |
+| stage_lsb_spread (own) | sigma over mean of the stage LSB, 30 samples, schematic cells | at most 0.12 | 0.092 | | | stage |
+| decision_offset (own) | sigma of the tap and latch offset, 30 samples, schematic cells | at most 0.06 LSB | 0.063 LSB (missed) | | | stage |
+| resolution | fF per code | 4 to 10 | 7.01 | 6.60 | 7.37 | sweep |
+| range_minus, range_plus | codes at 100 fF on L2 and on L1 | at least 1, at most 63 | 18, 46 | 17, 47 | 19, 46 | sweep (whole-detector points) |
+| sweep_composition (own) | composed against whole-detector skews | at most 0.25 LSB | 0.038 | 0.054 | 0.030 | sweep |
+| dnl, inl | largest DNL and INL over samples 1 to 6 | 0.7 and 2 codes | 0.41 and 0.51 | 0.64 and 0.78 | 0.27 and 0.41 | detect |
+| alarm_40ff, quiet_12pct | smallest margins over the jitter, samples 1 to 6 | at least 3 sigma | 13.5 and 11.1 | 19.2 and 12.7 | 9.7 and 9.8 | detect |
+| latch_offset (own) | sigma of the 64 decision offsets, samples 1 to 6 | at most 0.06 LSB | 0.051 to 0.074 (missed) | 0.077 to 0.121 (missed) | 0.034 to 0.047 | detect |
+| detect_composition (own) | composed against the whole detector at -12 %, samples 1 to 6 | at most 0.25 LSB | 0.011 to 0.023 | 0.020 to 0.032 | 0.023 to 0.037 | detect |
+| detect_shift_error (own) | shifted chain times against the whole detector's, samples 1 to 6 | at most 0.5 ps | 0.25 to 0.51 ps (missed) | 0.66 to 0.92 ps (missed) | 0.74 to 1.04 ps (missed) | detect |
+| centre_code (own) | unprobed code at 0 % imbalance, samples 1 to 6 | 30 to 34 | 30 to 33 | 29 to 34 (missed) | 31 to 34 | detect |
+| jitter | rms skew between a detection and its baseline, estimate from .noise, samples 1 to 6 | | 3.3 to 4.4 ps | 2.7 to 3.5 ps | 4.2 to 5.4 ps | detect |
+| startup | largest unit-current error after power-up, schematic | at most 5 % | 0.10 % | 0.09 % | 0.11 % | startup |
+| bias_headroom (own) | smallest vds above vdsat in the mirror, schematic | at least 50 mV | 145 mV | 95 mV | 164 mV | bias |
+| bias_unit_n, bias_unit_pd (own) | unit currents, schematic | 9.5 to 10.5 uA | 10.14, 9.92 | 10.02, 9.70 | 10.21, 10.07 | bias |
+| bias_vbn_move (own) | vbn against ground at the chain over a race | at most 1 mV | 1.8 mV (missed) | 1.6 mV (missed) | 2.1 mV (missed) | bias_race |
+| reference_off_load (own) | open switch load on a line, schematic | at most 8 fF | 2.99 fF | 3.16 fF | 3.03 fF | ref_switch |
 | function_typical, function_corners | right decisions of 3 | at least 3 | 3 | 3 | 3 | function |
-| energy | supply energy of one detection slot, back to back | at most 25 pJ | 36.5 pJ (missed) | | | function |
-| drift_code (own) | largest move of the unprobed code between 1.62 V 85 C and 1.98 V 0 C | at most 1 code | 3 (missed) | 2 (missed) | 4 (missed) | drift |
-| drift_false_alarms, drift_misses (own) | unprobed alarms and 40 fF misses across the two states | 0 and 0 | 2 and 1 (missed) | 0 and 1 (missed) | 2 and 1 (missed) | drift |
-| drift_starved (own) | the bias cut to a third alarms, done after the edge | alarms | 25.5 ns | 25.9 ns | 25.8 ns | drift |
+| energy | supply energy of one detection slot, back to back | at most 25 pJ | 40.9 pJ (missed) | | | function |
+| drift_code (own) | largest move of the unprobed code between 1.62 V 85 C and 1.98 V 0 C | at most 1 code | 3 (missed) | 2 (missed) | 3 (missed) | drift |
+| drift_false_alarms, drift_misses (own) | unprobed alarms and 40 fF misses across the two states | 0 and 0 | 1 and 0 (missed) | 0 and 0 | 2 and 1 (missed) | drift |
+| drift_starved (own) | the bias cut to a third alarms, done after the edge | alarms | 26.3 ns | 27.1 ns | 26.5 ns | drift |
 
-In an earlier whole run three of the first four ss_cold samples stopped, each on one or two latches of the latch search still resolving at capture; the search now reads such a latch by the side of half supply that it has reached, and every sample ran.
+The composed benches (sweep, detect, drift) run the chain once at a reference line state and shift its tap times to each other state's chain inputs from the front-end runs. The chain run fires the front end at that state and takes the receivers' own edges, and each receiver in the front-end runs carries its own chain input's measured load. With kit buffers in place of the receivers the composed skews had missed the whole detector's by about 2.5 ps from stage 0 on. The part of the shift error that is left grows along the chain with the race current's lift of each rail segment, which the capacitance-only extraction does not hold (notes on the chain times that do not shift rigidly with the input skew and on the extracted chain that did not shift rigidly).
 
-The function bench (reset, calibration, then three detections back to back: unprobed, 40 fF on L1, 40 fF on L2, with the controller through d_cosim) runs seven slots. A detection request held high on the edge that ends a slot chains the next detection into the next slot, so `det_req` held high gives one result a slot (doc/controller.rst). In the whole run it calibrated to b = 32 at every corner, read 32 unprobed, 38, 38 and 37 with 40 fF on L1 and 26, 25 and 26 with 40 fF on L2 at tt, ss_cold and ff_hot, and made all three decisions right at each corner. A detection slot took 36.5 pJ at tt (28.5 pJ at ss_cold and 54.0 pJ at ff_hot, where the row does not apply).
+In an earlier whole run three of the first four ss_cold samples stopped, each on one or two latches of the latch search still resolving at capture; the search now reads such a latch by the side of half supply that it has reached. In a run of the shielded layout one ss_cold sample found no whole-detector operating point, which 1 Tohm from every node to ground (`rshunt=1e12`) mends.
+
+The function bench (reset, calibration, then three detections back to back: unprobed, 40 fF on L1, 40 fF on L2, with the controller through d_cosim) runs seven slots. A detection request held high on the edge that ends a slot chains the next detection into the next slot, so `det_req` held high gives one result a slot (doc/controller.rst). In the whole run it calibrated to b = 32 at every corner, read 32 unprobed, 38 with 40 fF on L1 and 26, 26 and 27 with 40 fF on L2 at tt, ss_cold and ff_hot, and made all three decisions right at each corner. A detection slot took 40.9 pJ at tt (27.4 pJ at ss_cold and 59.5 pJ at ff_hot, where the row does not apply; 36.5 pJ at tt on the schematic with wire estimates). The controller's d_cosim model has a 200 ps delay, which stands for its clock-to-output delay and lies above the 100 ps largest step, so that no step is cut back behind the co-simulator's time, and the bench sets trtol 3 where ngspice would lower it to 1 for the whole circuit once it holds XSPICE devices. Against trtol 1 on the extraction that kept every code and moved the energy by 0.09 % at tt, with about 0.6 of the time points (note on the time reversal and step count of the function bench).
 
 The energy row reads one detection slot of the back-to-back run: the middle detection's slot, which holds the race, one slot of bias and the previous detection's reset wave in place of its own (the reset wave that the return edge sends down the chain ends in the next slot), less the bench's own 10 uA reference branch. The first cut's 19.5 pJ was read over a slot that left out the end of the reset wave. No sizing of this element, tap buffer and latch meets both the energy and the matching rows: the sizings tried and their figures are in the note on energy per detection, and the row stands in the pending list. This revision must not be released until the energy is met.
 
-The step check compared the chain at tt against a 1 ps step (scratch decks of the chain bench's own netlist, schematic, outside CI; `make bench-chain_step` runs the same comparison). With reltol 1e-4, which the chain bench now sets, the LSB moved by -0.01 % and the skews at stages 0 to 56, which time the code transitions, by at most 0.94 % of an LSB (1.6 % at stage 64); the default tolerance had left them up to 18 % off. The composed benches keep the configuration's tolerance and a 10 ps largest step, which moved the skews by up to 4.4 % of an LSB at stage 32 and 12.7 % at stage 64, because reltol 1e-4 would cost their chain runs about 2.6 times the time. That stays open (note on the code transition moving with the largest step).
+The step check compared the chain at tt against a 1 ps step (scratch decks of the chain bench's own netlist, schematic, outside CI; `make bench-chain_step` runs the same comparison). With reltol 1e-4, which the chain bench now sets, the LSB moved by -0.01 % and the skews at stages 0 to 56, which time the code transitions, by at most 0.94 % of an LSB (1.6 % at stage 64); the default tolerance had left them up to 18 % off. The composed benches keep the configuration's tolerance and a 10 ps largest step, which moved the skews by up to 4.4 % of an LSB at stage 32 and 12.7 % at stage 64, because reltol 1e-4 would cost their chain runs about 2.6 times the time. That stays open (note on the code transition moving with the largest step). The transitions bench's own step check (`signoff sim signoff/vernier_chain.toml transitions_step`, by hand, on the extraction of the layout before the shield) moved the transition at stage 18 by 0.003 LSB against every run at a 1 ps step, and the function bench's trtol 3 kept every code against trtol 1 (notes on the code transitions of the extracted chain and on the function bench's step count).
 
 `make jitter-check` ran 16 fast elements with seeded noise currents sized from .noise, on the schematic in the previous session: the estimate was 0.706 ps and the transient gave 0.845 ps, a ratio of 1.20, so the estimate held within 30 % for the white part. The flicker part is integrated from 1 Hz, which assumes the once-a-second recalibration that the controller does not do yet.
 
-Crossed corners were run once outside CI with `signoff sim` (`--at vdd=... --at temp=...` on the locked corners, and a scratch configuration with tt at resistors and capacitors high and low). Before the chain's rails were strapped, the chain bench read an LSB of 21.4 ps and code 34 at ss with 1.98 V and 85 C, 21.2 ps and code 32 at ff with 1.62 V and 0 C, and 22.1 ps and code 32 at tt with resistors and capacitors at either end. The reference switch's off load stayed between 2.8 and 3.1 fF. The bias and start-up benches held every row there too (headroom at least 131 mV, unit currents 9.78 to 10.03 uA, start-up error at most 0.11 %, on the first revision 2 unit). With the chain's rails strapped at every segment, the sweep bench then read 6.28 fF per code, end codes 17 and 49, code 33 unprobed and a composition error of 0.20 LSB at ss with 1.98 V and 85 C, and 6.82 fF per code, 17 and 46, code 32 and 0.21 LSB at ff with 1.62 V and 0 C. The bias race bench read 2.1 and 1.4 mV there, over its 1 mV as at the locked corners. Nothing else failed, but code 34 in the chain bench is at the edge of the centre's 32 +/- 2. The detect and function benches were not run at crossed corners.
+Crossed corners were run once outside CI with `signoff sim` (`--at vdd=... --at temp=...` on the locked corners, and a scratch configuration with tt at resistors and capacitors high and low). Before the chain's rails were strapped, the chain bench read an LSB of 21.4 ps and code 34 at ss with 1.98 V and 85 C, 21.2 ps and code 32 at ff with 1.62 V and 0 C, and 22.1 ps and code 32 at tt with resistors and capacitors at either end. The reference switch's off load stayed between 2.8 and 3.1 fF. The bias and start-up benches held every row there too (headroom at least 131 mV, unit currents 9.78 to 10.03 uA, start-up error at most 0.11 %, on the first revision 2 unit). With the chain's rails strapped at every segment, the sweep bench then read 6.28 fF per code, end codes 17 and 49, code 33 unprobed and a composition error of 0.20 LSB at ss with 1.98 V and 85 C, and 6.82 fF per code, 17 and 46, code 32 and 0.21 LSB at ff with 1.62 V and 0 C. The bias race bench read 2.1 and 1.4 mV there, over its 1 mV as at the locked corners. Nothing else failed, but code 34 in the chain bench is at the edge of the centre's 32 +/- 2. On the shielded layout's extraction the chain bench read an LSB of 22.28 ps, code 34 and done 11.65 ns at ss with 1.98 V and 85 C, and 22.03 ps, code 32 and done 12.24 ns at ff with 1.62 V and 0 C (`signoff sim` with `--at`, outside CI). The resistor and capacitor ends were not run again on the extraction, whose chain holds no kit resistor or capacitor. The detect and function benches were not run at crossed corners.
 
 ### Drift
 
-The drift bench (`benches/drift.py`) composes each supply and temperature state in its own runs, calibrates at 1.62 V and 85 C and detects at 1.98 V and 0 C and the reverse, at +12 % and -12 % imbalance with and without 40 fF probes, and applies the controller's rule to the codes, with `done` judged at the capture 18 ns after the test edge. In the whole run the unprobed code moved 3, 2 and 4 codes at tt, ss_cold and ff_hot against 1, with 2, 0 and 2 false alarms and one miss at every corner (each miss the 40 fF probe on L1 at +12 %, calibrated hot and detected cold). With the bias cut to a third, done came 25.5 to 25.9 ns after the edge and every corner alarmed. The LSB follows the supply and the temperature while the line delay per fF does not, and the chain's own centre moves between the two states. Reading the line at a supply-scaled trip did not help in 21 receivers, and a finer resolution would make the drift larger in codes (notes on the resolution moving with supply and temperature and on the chain's centre).
+The drift bench (`benches/drift.py`) composes each supply and temperature state in its own runs, calibrates at 1.62 V and 85 C and detects at 1.98 V and 0 C and the reverse, at +12 % and -12 % imbalance with and without 40 fF probes, and applies the controller's rule to the codes, with `done` judged at the capture 18 ns after the test edge. In the whole run, on the extraction, the unprobed code moved 3, 2 and 3 codes at tt, ss_cold and ff_hot against 1, with 1, 0 and 2 false alarms and one miss at ff_hot (the 40 fF probe on L1 at +12 %, calibrated hot and detected cold). With the bias cut to a third, done came 26.3 to 27.1 ns after the edge and every corner alarmed. The LSB follows the supply and the temperature while the line delay per fF does not, and the chain's own centre moves between the two states. Reading the line at a supply-scaled trip did not help in 21 receivers, and a finer resolution would make the drift larger in codes (notes on the resolution moving with supply and temperature and on the chain's centre).
 
 ### Drawn chain
 
-The chain, with its initial delay, latches, `done` gate and vbn decoupling, is drawn by `layout/vernier_chain.py` as a row of 78 columns of 25 um (12 of the initial delay, then the dummy stages and the 64 stages) with the decoupling banks above it. The chain wires run on met4 with a vdd shield halfway between them, so that neither chain's delays follow the other's timing, and the fast and slow nodes are loaded alike within 0.16 fF. `signoff run signoff/vernier_chain.toml` passes DRC, LVS (2,618 devices and 70 ports), extraction (capacitance only) and the planted layout fault, and its own rows read the extracted chain's LSB at tt and check three code transitions that the detect bench's method predicts against the extracted chain's own latches (note on the code transitions of the extracted chain).
+The chain, with its initial delay, latches, `done` gate and vbn decoupling, is drawn by `layout/vernier_chain.py` as a row of 78 columns of 25 um (12 of the initial delay, then the dummy stages and the 64 stages) with the decoupling banks above it. The chain wires run on met4 with a vdd shield halfway between them, so that neither chain's delays follow the other's timing, the latch output track passes under the slow element's drop below a vss plate, and both input pins are equal stubs beside their first elements. The fast and slow nodes are loaded alike within 0.16 fF. `signoff run signoff/vernier_chain.toml` passes DRC, LVS (2,618 devices and 70 ports), extraction (capacitance only) and the planted layout fault, and its own rows read the extracted chain's LSB at tt (22.95 ps) and check three code transitions that the detect bench's method predicts against the extracted chain's own latches (at most 0.235 LSB from the prediction to the far end of a 0.23 LSB bracket, at stages 18, 33 and 45; note on the code transitions of the extracted chain).
 
-Magic writes each starve unit and finger as a transistor of its own, and ngspice holds about 0.85 MB for each, so a run of the raw extraction held 5.3 GB. `make extracted` merges the parallel transistors into instances with `m` and `mult` (the kit scales mismatch by 1/sqrt(mult)), keeps every capacitor, and both configurations name that netlist with the cell's `extracted` key, which sign-off matches against the schematic. The detector's configuration simulates it wherever the chain appears. The chain bench on it (`signoff sim signoff/detector.toml chain --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/hl_chain`, extracted, run on the shielded layout after the whole run below) gave:
+Magic writes each starve unit and finger as a transistor of its own, and ngspice holds about 0.85 MB for each, so a run of the raw extraction held 5.3 GB. `make extracted` merges the parallel transistors into instances with `m` and `mult` (the kit scales mismatch by 1/sqrt(mult)), keeps every capacitor, and both configurations name that netlist with the cell's `extracted` key, which sign-off matches against the schematic. The detector's configuration simulates it wherever the chain appears.
 
-| corner | mean LSB | fast element | code unprobed | done after the bench edge |
-|---|---|---|---|---|
-| tt | 22.96 ps | 124.4 ps | 32 | 11.92 ns |
-| ss_cold | 23.43 ps | 172.3 ps | 32 | 15.75 ns |
-| ff_hot | 24.84 ps | 103.2 ps | 33 | 10.35 ns |
-
-On the same netlist the sweep's composition error reads 0.07, 0.15 and 0.12 LSB at tt, ss_cold and ff_hot (build/hl_sweep), and the detect bench at ss_cold reads 0.03 to 0.22 LSB over five samples with centre codes from 28 to 34, while sample 3 found no operating point (build/hl_detect). The note on the chain that did not shift rigidly gives the causes and the node loads.
-
-The extracted chain is still about 13 % slower than the schematic with its former wire estimates (110 ps a fast element at tt), mostly from the element's switched node and the 25 um stage pitch, which is twice the planned one (note on the drawn chain's wire load). The latch search and the stage bench take the element, tap buffer and latch from the cells' schematics, which carry no wire load since the chain was drawn, and the extracted array's own latch offsets are not measured yet (pending). `doc/vernier_chain_layout.png` shows the last delay column, the first stages and the start of a decoupling bank, drawn by `layout/render.py`.
+Before the shield, the extraction did not shift rigidly with the input skew: the two chains coupled 0.4 fF a node to each other, and the latch output coupled 0.375 fF onto the slow node, so the sweep's composition error read 0.26 to 0.31 LSB and the function bench at ss_cold ran into the co-simulation's time reversal. The notes on the extracted chain that did not shift rigidly, on the whole run of the extraction and on the function bench's time reversal give the figures. The extracted chain is about 13 % slower than the schematic with its former wire estimates (110 ps a fast element at tt), mostly from the element's switched node and the 25 um stage pitch, which is twice the planned one (note on the drawn chain's wire load). The detect bench's latch search and the stage bench take the element, tap buffer and latch from the cells' schematics, since the extraction is flat. `doc/vernier_chain_layout.png` shows the last delay column, the first stages and the start of a decoupling bank, drawn by `layout/render.py`.
 
 ## Cost
 
-The whole `make test` of this revision in a fresh clone with an empty HOME (`.ci/run`, 8 cores) took 41 minutes and 280 CPU-minutes by the shell's own count, against the 200 CPU-minutes that a 2-core CI machine can afford. The table sums each bench's runs from the start and end times of their run folders in that run; every run is one single-threaded ngspice at a time, and up to eight ran side by side, so the minutes hold some waiting on a shared core.
+The whole `make test` of this revision in a fresh clone with an empty HOME (`.ci/run`, 8 cores) took 55 minutes and 265 CPU-minutes by the shell's own count (261 user, 4 system), against the 200 CPU-minutes that a 2-core CI machine can afford. The table sums each bench's runs from the start and end times of their run folders in that run; every run is one single-threaded ngspice at a time, and up to eight ran side by side, so the minutes hold some waiting on a shared core.
 
 | bench | runs | minutes |
 |---|---|---|
-| detect | 18 | 112 |
-| function | 3 | 100 |
-| drift | 3 | 19 |
+| detect | 18 | 114 |
+| function | 3 | 60 |
+| drift | 3 | 27 |
 | sweep | 3 | 17 |
-| chain (and its planted fault) | 3 + 3 | 12 + 10 |
-| stage | 33 | 7 |
-| bias_race | 3 | 5 |
-| flow | 1 | 4 |
+| chain (and its planted fault) | 3 + 4 | 10 + 11 |
+| transitions (drawn chain's configuration) | 1 | 11 |
+| stage | 33 | 8 |
+| bias_race | 3 | 6 |
+| chain (drawn chain's row), DRC, LVS and its layout fault | 4 | 5 |
+| flow | 1 | 3 |
 | logic, bias, startup, ref_switch | 10 | under 1 |
 
-A detect sample takes about 6 minutes, of which the latch search is 1.2 to 3.2. A function corner takes 30 to 35 minutes, past the 25-minute cap of one run, even at seven slots, because nearly all its time is in the six fired slots (note on the function bench's fired slots). The chain bench and its fault doubled with the step check's tighter tolerance. All of this stands in the pending list (cpu_budget).
+A detect sample takes about 6.3 minutes on the extraction, about two each for the chain run, the latch search and the whole-detector check. A function corner takes 15 to 21 minutes, within the 25-minute cap of one run, since the co-simulation's delay and trtol were set (note on the time reversal and step count of the function bench). make test is still over its budget, which stands in the pending list (cpu_budget).
 
 ## Use
 
-`make` runs the function bench at typical through `signoff sim`. `make test` runs the tests: the pytest cases of the measurement code, the controller's co-simulation check, then draws the chain and writes its simulated netlist (`make extracted`: the layout script, `signoff extract`, and the merge of Magic's parallel transistors), then `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending`. Other corners and benches run with `make bench-NAME CORNER=ss_cold`. Two benches are run by hand and recorded here, not in CI: `make bench-chain_step` (the step check of the chain against a 1 ps step) and `make jitter-check` (a seeded transient-noise run of 16 fast elements against the .noise estimate).
+`make` runs the function bench at typical through `signoff sim`. `make test` runs the tests: the pytest cases of the measurement code, the controller's co-simulation check, then draws the chain and writes its simulated netlist (`make extracted`: the layout script, `signoff extract`, and the merge of Magic's parallel transistors), then `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending`. Other corners and benches run with `make bench-NAME CORNER=ss_cold`. Three benches are run by hand and recorded here, not in CI: `make bench-chain_step` (the step check of the chain against a 1 ps step), `signoff sim signoff/vernier_chain.toml transitions_step --corner tt --samples 0` (the same for a code transition of the extracted chain) and `make jitter-check` (a seeded transient-noise run of 16 fast elements against the .noise estimate).
 
 The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`), with ngspice 45, Icarus Verilog 13, Verilator, Magic and netgen from `/usr/local/bin`, and a Python with the klayout module (`$PYTHON_EXE`) for the layout script. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which is printed at the end of `make test`.
 
