@@ -67,4 +67,7 @@ chain's two inputs differ by about 0.9 fF, which a shared load turned into
      - 0.135 / 0.138
 
 The part that grows along the chain is open, with bias_vbn_move, so
-detect_shift_error stays pending.
+detect_shift_error stays pending. In the whole run of make test on the
+drawn chain's extraction, which holds no rail resistors, the shift error
+read 0.25 to 0.51 ps at tt, 0.66 to 0.92 ps at ss_cold and 0.74 to 1.04
+ps at ff_hot, and the composition error 0.011 to 0.037 LSB.

@@ -48,7 +48,7 @@ The composed benches (sweep, detect, drift) run the chain once at a reference li
 
 In an earlier whole run three of the first four ss_cold samples stopped, each on one or two latches of the latch search still resolving at capture; the search now reads such a latch by the side of half supply that it has reached. In a run of the shielded layout one ss_cold sample found no whole-detector operating point, which 1 Tohm from every node to ground (`rshunt=1e12`) mends.
 
-The function bench (reset, calibration, then three detections back to back: unprobed, 40 fF on L1, 40 fF on L2, with the controller through d_cosim) runs seven slots. A detection request held high on the edge that ends a slot chains the next detection into the next slot, so `det_req` held high gives one result a slot (doc/controller.rst). In the whole run it calibrated to b = 32 at every corner, read 32 unprobed, 38 with 40 fF on L1 and 26, 26 and 27 with 40 fF on L2 at tt, ss_cold and ff_hot, and made all three decisions right at each corner. A detection slot took 40.9 pJ at tt (27.4 pJ at ss_cold and 59.5 pJ at ff_hot, where the row does not apply; 36.5 pJ at tt on the schematic with wire estimates). The controller's d_cosim model has a 200 ps delay, which stands for its clock-to-output delay and lies above the 100 ps largest step, so that no step is cut back behind the co-simulator's time, and the bench sets trtol 3 where ngspice would lower it to 1 for the whole circuit once it holds XSPICE devices. Against trtol 1 on the extraction that kept every code and moved the energy by 0.09 % at tt, with about 0.6 of the time points (note on the time reversal and step count of the function bench).
+The function bench (reset, calibration, then three detections back to back: unprobed, 40 fF on L1, 40 fF on L2, with the controller through d_cosim) runs seven slots. A detection request held high on the edge that ends a slot chains the next detection into the next slot, so `det_req` held high gives one result a slot (doc/controller.rst). In the whole run it calibrated to b = 32 at every corner, read 32 unprobed, 38 with 40 fF on L1 and 26, 26 and 27 with 40 fF on L2 at tt, ss_cold and ff_hot, and made all three decisions right at each corner. A detection slot took 40.9 pJ at tt (27.4 pJ at ss_cold and 59.5 pJ at ff_hot, where the row does not apply; 36.5 pJ at tt in the earlier whole run on the schematic with wire estimates). The controller's d_cosim model has a 200 ps delay, which stands for its clock-to-output delay and lies above the 100 ps largest step, so that no step is cut back behind the co-simulator's time, and the bench sets trtol 3 where ngspice would lower it to 1 for the whole circuit once it holds XSPICE devices. Against trtol 1 on the extraction that kept every code and moved the energy by 0.09 % at tt, with about 0.6 of the time points (note on the time reversal and step count of the function bench).
 
 The energy row reads one detection slot of the back-to-back run: the middle detection's slot, which holds the race, one slot of bias and the previous detection's reset wave in place of its own (the reset wave that the return edge sends down the chain ends in the next slot), less the bench's own 10 uA reference branch. The first cut's 19.5 pJ was read over a slot that left out the end of the reset wave. No sizing of this element, tap buffer and latch meets both the energy and the matching rows: the sizings tried and their figures are in the note on energy per detection, and the row stands in the pending list. This revision must not be released until the energy is met.
 
