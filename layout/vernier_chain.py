@@ -250,6 +250,22 @@ def tap_buffer(name):
     return cell
 
 
+def nand_gate(cell, x, width, reach):
+    """Two-input NAND with its li wiring; reach is how far the rail straps run into the devices."""
+    columns, gates = mos(cell, "p", x, PMOS_TOP - width, width, 2, poly_high=NMOS_BOTTOM - PMOS_TOP)
+    mos(cell, "n", x, NMOS_BOTTOM, width, 2)
+    for c in (columns[0], columns[2]):
+        box(cell, "li", c, 0, c + CUT, PMOS_TOP - reach)
+    box(cell, "li", columns[2], NMOS_BOTTOM + reach, columns[2] + CUT, LOGIC_RAIL)
+    box(cell, "li", columns[1], PMOS_TOP - 0.3, columns[1] + CUT, JOG[1])
+    box(cell, "li", columns[0], JOG[0], columns[1] + CUT, JOG[1])
+    box(cell, "li", columns[0], JOG[0], columns[0] + CUT, NMOS_BOTTOM + 0.3)
+    poly_contact(cell, gates[0] - 0.25, PAD_CUT)
+    poly_contact(cell, gates[1] + 0.195, PAD_CUT)
+    box(cell, "poly", gates[1], PAD_CUT - 0.05, gates[1] + 0.195, PAD_CUT + CUT + 0.05)
+    return columns, gates
+
+
 def latch_half(name, tap):
     """Tap buffer and one NAND half of the latch; the other half is its mirror image."""
     cell = new_cell(name)
@@ -259,17 +275,7 @@ def latch_half(name, tap):
     inverter_column(cell, 2.84, 0.84, 0.42)
 
     # NAND
-    columns, gates = mos(cell, "p", 3.83, PMOS_TOP - 2.0, 2.0, 2, poly_high=NMOS_BOTTOM - PMOS_TOP)
-    mos(cell, "n", 3.83, NMOS_BOTTOM, 2.0, 2)
-    for c in (columns[0], columns[2]):
-        box(cell, "li", c, 0, c + CUT, PMOS_TOP - 1.7)
-    box(cell, "li", columns[2], NMOS_BOTTOM + 1.7, columns[2] + CUT, LOGIC_RAIL)
-    box(cell, "li", columns[1], PMOS_TOP - 0.3, columns[1] + CUT, JOG[1])
-    box(cell, "li", columns[0], JOG[0], columns[1] + CUT, JOG[1])
-    box(cell, "li", columns[0], JOG[0], columns[0] + CUT, NMOS_BOTTOM + 0.3)
-    poly_contact(cell, gates[0] - 0.25, PAD_CUT)
-    poly_contact(cell, gates[1] + 0.195, PAD_CUT)
-    box(cell, "poly", gates[1], PAD_CUT - 0.05, gates[1] + 0.195, PAD_CUT + CUT + 0.05)
+    nand_gate(cell, 3.83, 2.0, 1.7)
     return cell
 
 
@@ -445,17 +451,7 @@ def done_gate(name):
 
     # NAND
     x = 2.0
-    columns, gates = mos(cell, "p", x, PMOS_TOP - 0.84, 0.84, 2, poly_high=NMOS_BOTTOM - PMOS_TOP)
-    mos(cell, "n", x, NMOS_BOTTOM, 0.84, 2)
-    for c in (columns[0], columns[2]):
-        box(cell, "li", c, 0, c + CUT, PMOS_TOP - 0.6)
-    box(cell, "li", columns[2], NMOS_BOTTOM + 0.6, columns[2] + CUT, LOGIC_RAIL)
-    box(cell, "li", columns[1], PMOS_TOP - 0.3, columns[1] + CUT, JOG[1])
-    box(cell, "li", columns[0], JOG[0], columns[1] + CUT, JOG[1])
-    box(cell, "li", columns[0], JOG[0], columns[0] + CUT, NMOS_BOTTOM + 0.3)
-    poly_contact(cell, gates[0] - 0.25, PAD_CUT)
-    poly_contact(cell, gates[1] + 0.195, PAD_CUT)
-    box(cell, "poly", gates[1], PAD_CUT - 0.05, gates[1] + 0.195, PAD_CUT + CUT + 0.05)
+    columns, gates = nand_gate(cell, x, 0.84, 0.6)
     first_pad = gates[0] - 0.165
     second_pad = gates[1] + 0.28
 
