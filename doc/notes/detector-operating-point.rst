@@ -26,4 +26,4 @@ The rerun of that deck's transient with it ran to the end with done high
 at capture. In the whole run of make test on the extraction every one of
 the 18 detect samples ran (sample 3 read centre code 29, see the note on
 the centre code over mismatch), and the chain bench read 22.96, 23.43 and
-24.84 ps, as the helper's runs without the shunt had.
+24.84 ps, as the chain bench's runs before the shunt had (build/hl_chain).
