@@ -1,6 +1,7 @@
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CORNER ?= tt
 
 .PHONY: all function rtl layout extracted logic cosim jitter-check pytest signoff test clean
@@ -29,13 +30,13 @@ build/extracted/vernier_chain.merged.spice: build/gds/vernier_chain.gds pukeko/p
 	$(PYTHON) -m pukeko.parallel build/extracted/vernier_chain.spice $@
 
 # BENCHES WHILE DESIGNING
-function: rtl
+function: rtl extracted
 	signoff sim signoff/detector.toml function --corner $(CORNER) --samples 0
 
-bench-%: rtl
+bench-%: rtl extracted
 	signoff sim signoff/detector.toml $* --corner $(CORNER) --samples 0
 
-jitter-check:
+jitter-check: extracted
 	signoff sim signoff/detector.toml jitter_check --corner tt --samples 0
 
 logic:

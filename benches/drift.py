@@ -15,6 +15,10 @@ DIRECTIONS = (("hot", "cold"), ("cold", "hot"))  # calibrated at the first, dete
 # LINE STATES
 IMBALANCES = {"m12": -0.12, "p12": 0.12}
 CHANGES = {name: cp.CHANGES[name] for name in ("base", "ref1", "ref2", "probe1", "probe2")}
+# A probe landed before power-up is in the power-up calibration's reference slots too
+POWER_UP = {f"probe{line}ref{reference}": cp.CHANGES[f"probe{line}"] | cp.CHANGES[f"ref{reference}"]
+            for line in (1, 2) for reference in (1, 2)}
+CHANGES |= POWER_UP
 REFERENCE = "p12_base"  # line state of the chain run, as in detect
 LABELS = {"base": "b", "ref1": "c1", "ref2": "c2"}
 
@@ -125,6 +129,38 @@ def judge(found):
     return false_alarms, misses, notes
 
 
+def calibration_slots(found, imbalance, probe=""):
+    """The base, ref1 and ref2 slots of a calibration, with a probe on the lines or none."""
+    names = (probe or "base", f"{probe}ref1" if probe else "ref1", f"{probe}ref2" if probe else "ref2")
+    return [found[f"{imbalance}_{name}"] for name in names]
+
+
+def judge_stored(found):
+    """False alarms and misses of the offset stored at one state against power-up calibrations at the other."""
+    false_alarms, misses, notes = 0, 0, []
+    for stored_at, powered_at in DIRECTIONS:
+        for imbalance in IMBALANCES:
+            base, ref1, ref2 = calibration_slots(found[stored_at], imbalance)
+            stored = alarm.calibrate(base, ref1, ref2)
+            if not stored.valid:
+                false_alarms += 1
+                notes.append(f"# stored {stored_at}, {imbalance}: calibration failed, nothing to store")
+                continue
+            stored_ff = alarm.offset_ff(stored, ref1.code, ref2.code)
+            results, words = {}, []
+            for probe in ("", "probe1", "probe2"):
+                slots = calibration_slots(found[powered_at], imbalance, probe)
+                results[probe or "base"] = alarm.powers_up_alarmed(stored_ff, *slots)
+                powered = alarm.calibrate(*slots)
+                offset = f"{alarm.offset_ff(powered, slots[1].code, slots[2].code):+.1f} fF" if powered.valid else "failed"
+                words.append(f"{probe or 'base'} {offset} {'alarm' if results[probe or 'base'] else 'quiet'}")
+            false_alarms += results["base"]
+            misses += (not results["probe1"]) + (not results["probe2"])
+            words = ", ".join(words)
+            notes.append(f"# stored {stored_at} at {stored_ff:+.1f} fF, powered up {powered_at}, {imbalance}: {words}")
+    return false_alarms, misses, notes
+
+
 # MAIN
 
 def main():
@@ -153,6 +189,8 @@ def main():
 
     # FIGURES
     false_alarms, misses, notes = judge(found)
+    stored_false_alarms, stored_misses, stored_notes = judge_stored(found)
+    notes += stored_notes
     drift = max(abs(found["hot"][f"{imbalance}_base"].code - found["cold"][f"{imbalance}_base"].code) for imbalance in IMBALANCES)
     for line in notes:
         print(line)
@@ -165,7 +203,8 @@ def main():
     print(f"# starved at {STARVED_AT}, bias {STARVED_BIAS * 1e6:.2f} uA: done {starved_done * 1e9:.2f} ns after the edge, "
           f"captured at {CAPTURE_AFTER_EDGE * 1e9:g} ns; codes "
           + ", ".join(f"{name} {slot.code}" for name, slot in starved_slots.items()))
-    figures = {"code_drift": drift, "false_alarms": false_alarms, "misses": misses, "starved_alarm": int(starved_alarms),
+    figures = {"code_drift": drift, "false_alarms": false_alarms, "misses": misses,
+               "stored_false_alarms": stored_false_alarms, "stored_misses": stored_misses, "starved_alarm": int(starved_alarms),
                "starved_done_ns": starved_done * 1e9, "cpu_minutes": cpu / 60}
     for condition in CONDITIONS:
         for name, slot in found[condition].items():

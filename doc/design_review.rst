@@ -5,7 +5,8 @@ The plan was read by reviewers who had no part in it, each hunting one kind
 of failure, and worked through by hand calculation with the kit's Liberty
 tables and mismatch constants. A second reading of the plan added cases
 R1 to R5. The plan's second revision, after the first circuit, was read the
-same way and added cases 12 to 16. We keep each fault that held, its fix and the run that covers it.
+same way and added cases 12 to 16, and its third revision, after the drawn
+chain, added cases 17 to 21. We keep each fault that held, its fix and the run that covers it.
 Where a run is not built yet, the case stands in ``signoff/pending``.
 
 .. list-table::
@@ -130,8 +131,9 @@ Where a run is not built yet, the case stands in ``signoff/pending``.
        at the other alarms unprobed or misses a probe.
      - major
      - The unprobed code is held within 1 code over supply and temperature
-       at fixed process and mismatch, with S = 2 codes. Otherwise the
-       resolution moves to about 5 fF per code, T = 4 and S = 3.
+       at fixed process and mismatch, with S = 2 codes. The stored
+       baseline later became an offset in fF (case 21), and the fallback
+       to about 5 fF per code was withdrawn.
      - drift bench; it reads 2 to 4 codes of drift, with false alarms and
        misses, because the LSB follows the supply and the line delay per
        fF does not, and a finer resolution would not help (pending)
@@ -151,6 +153,57 @@ Where a run is not built yet, the case stands in ``signoff/pending``.
      - The sweep is composed at steps of 5 fF on each line, with a few
        whole-detector points checking the composition.
      - sweep bench
+   * - 17
+     - A starve device that keeps its area while its current is halved
+       holds the node under the switch at vss in triode, and its channel
+       charge comes off the switched node when the switch closes. A trial
+       stepped the switched node to 0.70 V within 30 ps, halved the LSB
+       and cut the share of the delay that follows 1/I from 48 to 22 %.
+     - blocker
+     - The starve area is scaled with its current. At half area the
+       current error is 0.8 %, within the matching budget.
+     - stage bench with the switched node's step and the 1/I share at tt
+       and at 1.62 V 85 C, not built yet (pending)
+   * - 18
+     - At ss_cold with L2 at +12 % and its reference on, ``done`` comes
+       about 17.4 ns after the test edge against the capture at 18 ns. An
+       LSB of 32 ps with the line coefficient raised to match would bring
+       it to 18.9 ns, and every slot would alarm.
+     - blocker
+     - The LSB stays within 20 to 30 ps. An own row holds ``done`` at
+       least 1 ns before the capture in the slowest line state at every
+       corner. A fourth clock cycle in the slot is the way to a larger LSB.
+     - sweep bench (done_margin row at every corner)
+   * - 19
+     - A NAND latch read directly from the chain nodes slows the winning
+       node by 3.3 ps, so the stage LSB reads 23.2 or 29.7 ps by race
+       order, and a chain run shifted from +12 % to -12 % misses the
+       composition by far more than 0.25 LSB.
+     - major
+     - The tap buffers stay, halved, and identical on both chains. A
+       direct latch is taken only where both race orders give LSBs
+       within 1 %.
+     - stage bench in both race orders, not built yet (pending)
+   * - 20
+     - A monotonic row on composed codes could not fail, since a composed
+       code only grows with the skew, and composing 200 states a sample
+       for it would have cost about 200 CPU-minutes.
+     - major
+     - Reversals are counted where they can arise: in the front end's
+       skew at every sweep point on either line, and in the drawn chain
+       with its own latches stepped across one transition at 0.1 LSB.
+     - sweep bench (monotonic row at every corner), a test with a planted
+       reversal in each kind of record, CPU table in the README
+   * - 21
+     - With the baseline stored as a code and S = 4 codes, a 40 fF probe
+       landed before power-up is calibrated in across supply and
+       temperature, because the baseline at +12 % moves by 3 codes between
+       1.62 V 85 C and 1.98 V 0 C.
+     - major
+     - The baseline is stored as an offset o = 80 fF (b - 32)/(c1 - c2)
+       from each calibration's own gain and compared with S = 15 fF.
+     - drift bench (stored_false_alarms and stored_misses rows); the
+       controller's RTL takes the rule when it is completed (pending)
    * - R1
      - With a stored baseline and 12 % imbalance, a centre drift of two
        codes and a resolution 15 % finer after a supply change put the

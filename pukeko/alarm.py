@@ -32,3 +32,30 @@ def alarms(calibration, slot):
     if not calibration.valid or not slot.done or code in (0, STAGES):
         return True
     return code >= calibration.b + calibration.t1 or code <= calibration.b - calibration.t2
+
+
+# STORED BASELINE
+# The baseline is stored as an offset in fF from the calibration's own gain, since the code
+# baseline drifts by more than a probe's worth of codes between supply and temperature states.
+CENTRE = 32  # code of balanced lines
+REFERENCES_FF = 80.0  # c1 - c2 spans both 40 fF references
+STORED_TOLERANCE_FF = 15.0
+
+
+def offset_ff(calibration, c1, c2):
+    """Baseline offset o = 80 fF (b - 32) / (c1 - c2) of a valid calibration."""
+    c1 = integer(c1, "c1", 0, STAGES)
+    c2 = integer(c2, "c2", 0, STAGES)
+    if not calibration.valid:
+        raise ValueError("a failed calibration has no offset")
+    if c1 <= c2:
+        raise ValueError(f"c1 = {c1} is not above c2 = {c2}")
+    return REFERENCES_FF * (calibration.b - CENTRE) / (c1 - c2)
+
+
+def powers_up_alarmed(stored_ff, base, ref1, ref2):
+    """True when a power-up calibration fails or moves the offset more than S from the stored one."""
+    calibration = calibrate(base, ref1, ref2)
+    if not calibration.valid:
+        return True
+    return abs(offset_ff(calibration, ref1.code, ref2.code) - stored_ff) > STORED_TOLERANCE_FF

@@ -80,3 +80,54 @@ def test_starved_decks_take_the_cut_bias():
     assert "bench_bias current=1e-05" in drift.cp.chain_deck(bench, reference)
     front = drift.cp.front_end_deck(bench, drift.line_states(), (3e-15, 3e-15), drift.STARVED_BIAS)
     assert "bench_bias current=3.33333e-06" in front
+
+
+# STORED OFFSET
+
+def found_for_power_up(hot, cold):
+    """Both states with base, ref1, ref2 codes unprobed and with a probe on L1 and on L2, done high."""
+    def slots(codes):
+        unprobed, probe1, probe2 = codes
+        found = {}
+        for imbalance in drift.IMBALANCES:
+            for prefix, (b, c1, c2) in (("", unprobed), ("probe1", probe1), ("probe2", probe2)):
+                names = (prefix or "base", f"{prefix}ref1" if prefix else "ref1", f"{prefix}ref2" if prefix else "ref2")
+                found |= {f"{imbalance}_{name}": Slot(code, True) for name, code in zip(names, (b, c1, c2))}
+        return found
+    return {"hot": slots(hot), "cold": slots(cold)}
+
+
+def test_power_up_states_cover_every_probe_and_reference():
+    names = set(drift.line_states())
+    for imbalance in drift.IMBALANCES:
+        assert {f"{imbalance}_probe{line}ref{reference}" for line in (1, 2) for reference in (1, 2)} <= names
+    state = drift.line_states()["p12_probe2ref1"]
+    assert (state.near2, state.near1, state.reference) == (drift.cp.PROBE, 0.0, 1)
+
+
+def test_stored_offset_stays_quiet_through_a_code_drift():
+    # 41 hot and 38 cold is a 3 code drift but under 8 fF of offset.
+    found = found_for_power_up(((41, 49, 35), (47, 54, 41), (35, 43, 29)),
+                               ((38, 44, 33), (44, 50, 38), (32, 39, 26)))
+    false_alarms, misses, notes = drift.judge_stored(found)
+    assert (false_alarms, misses) == (0, 0)
+    assert len(notes) == 4
+
+
+def test_probe_calibrated_in_at_power_up_alarms():
+    # Stored hot at 51 fF; a probe on L1 at cold power-up reads 43, on L2 34.
+    found = found_for_power_up(((41, 49, 35), (47, 54, 41), (35, 43, 29)),
+                               ((38, 44, 33), (43, 49, 37), (34, 40, 28)))
+    assert drift.judge_stored(found)[:2] == (0, 0)
+    swapped = found_for_power_up(((41, 49, 35), (41, 49, 35), (41, 49, 35)),
+                                 ((38, 44, 33), (38, 44, 33), (38, 44, 33)))
+    assert drift.judge_stored(swapped)[:2] == (0, 8)
+
+
+def test_failed_stored_calibration_counts_as_an_alarm():
+    found = found_for_power_up(((32, 34, 24), (38, 44, 32), (26, 32, 20)),
+                               ((32, 40, 24), (38, 44, 32), (26, 32, 20)))
+    # Nothing is stored hot, and the hot power-up calibration fails against the cold store.
+    false_alarms, _, notes = drift.judge_stored(found)
+    assert false_alarms == 4
+    assert sum("calibration failed" in line for line in notes) == 2
