@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all function rtl layout extracted logic cosim jitter-check pytest signoff test clean
+.PHONY: all function rtl layout extracted logic cosim jitter-check detect-seed pytest signoff test clean
 
 all: function
 
@@ -37,6 +37,11 @@ bench-%: rtl
 
 jitter-check:
 	signoff sim signoff/detector.toml jitter_check --corner tt --samples 0
+
+# Another mismatch draw of the detect bench, for example make detect-seed SEED=7 CORNER=ss_cold
+detect-seed: rtl extracted
+	$(if $(SEED),,$(error detect-seed needs SEED))
+	signoff sim signoff/detector.toml detect --corner $(CORNER) --seed $(SEED)
 
 logic:
 	bash benches/logic.sh

@@ -1,10 +1,12 @@
+import functools
 import re
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
-from bench_tools import ROOT, BenchError, deck, fill, seconds, states, top_level
-from pukeko import codes, compose, spicelog
+from bench_tools import ROOT, BenchError, chain_parts, deck, fill, seconds, states, top_level
+from pukeko import codes, compose, quiescent, spicelog
 
 STAGES = codes.STAGES
 
@@ -87,6 +89,22 @@ def common_values(bench):
             "PRINT_STEP": seconds(PRINT_STEP), "LARGEST_STEP": seconds(LARGEST_STEP), "HALF": f"{bench['vdd'] / 2:g}"}
 
 
+# IDLE STATE
+
+@functools.lru_cache(maxsize=4)
+def chain_levels(netlist):
+    text = "\n".join(path.read_text() for path in [Path(netlist), *chain_parts(netlist)])
+    try:
+        return quiescent.levels(text, "vernier_chain", {"fin": 0, "sin": 0, "vbn": quiescent.BIAS})
+    except ValueError as error:
+        raise BenchError(f"idle chain levels: {error}") from None
+
+
+def chain_nodeset(bench, prefix):
+    """.nodeset lines that hold every chain node at its level with both inputs low."""
+    return quiescent.nodeset(chain_levels(str(bench["netlist"])), prefix, bench["vdd"])
+
+
 # FRONT END
 
 def front_end_deck(bench, line_states, loads, bias=BIAS_CURRENT):
@@ -120,6 +138,7 @@ def chain_deck(bench, state, bias=BIAS_CURRENT, stop=CHAIN_STOP):
         "EDGE_AT": seconds(EDGE_AT), "STOP": seconds(EDGE_AT + FRONT_STOP + stop), "BIAS": f"{bias:.6g}",
         "CHARGE_BEFORE": seconds(CHARGE_BEFORE), "CHARGE_AFTER": seconds(CHARGE_AFTER), "DONE_LEVEL": f"{0.9 * bench['vdd']:g}",
         "FAST_NODES": " ".join(stage_nodes("fast", "xchain.")), "SLOW_NODES": " ".join(stage_nodes("slow", "xchain.")),
+        "NODESET": chain_nodeset(bench, "xchain."),
     }
     return fill(deck("chain_run.sp"), values)
 
@@ -137,6 +156,7 @@ def edge_chain_deck(bench, skew, bias=BIAS_CURRENT, stop=CHAIN_STOP):
         "FAST_TO": seconds(fast_at + CHARGE_WINDOW), "SLOW_TO": seconds(slow_at + CHARGE_WINDOW),
         "STOP": seconds(max(fast_at, slow_at) + stop), "DONE_LEVEL": f"{0.9 * bench['vdd']:g}", "BIAS": f"{bias:.6g}",
         "FAST_NODES": " ".join(stage_nodes("fast", "xchain.")), "SLOW_NODES": " ".join(stage_nodes("slow", "xchain.")),
+        "NODESET": chain_nodeset(bench, "xchain."),
     }
     return fill(deck("chain_edges.sp"), values)
 
@@ -182,6 +202,7 @@ def detector_deck(bench, line_states, front, duration):
         "TOP": top, "EDGE_AT": seconds(EDGE_AT), "STOP": seconds(capture + 10e-12), "CAPTURE": seconds(capture),
         "FIN_NODE": f"xdut.{NODES['fast_input']}", "SIN_NODE": f"xdut.{NODES['slow_input']}",
         "FAST_NODES": " ".join(stage_nodes("fast", prefix)), "SLOW_NODES": " ".join(stage_nodes("slow", prefix)),
+        "NODESET": chain_nodeset(bench, prefix),
     }
     return fill(deck("detector_states.sp"), values)
 

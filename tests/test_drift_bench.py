@@ -71,8 +71,10 @@ def test_drift_of_three_codes_alarms_one_way_and_misses_the_other():
 
 # STARVED DECKS
 
-def test_starved_decks_take_the_cut_bias():
-    bench = {"header": Path("/run/header.spice"), "netlist": Path("/run/cells.spice"), "dir": Path("/run"), "vdd": 1.98}
+def test_starved_decks_take_the_cut_bias(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt vernier_chain fin sin\n.ends\n")
+    bench = {"header": Path("/run/header.spice"), "netlist": netlist, "dir": Path("/run"), "vdd": 1.98}
     reference = drift.line_states()[drift.REFERENCE]
     chain = drift.cp.chain_deck(bench, reference, drift.STARVED_BIAS, drift.STARVED_STOP)
     assert "bench_bias current=3.33333e-06" in chain
