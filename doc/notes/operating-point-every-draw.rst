@@ -66,17 +66,17 @@ the nodeset yet. Neither has failed its operating point so far.
 Runs
 ----
 We ran the detect bench with ``signoff sim`` at ss_cold on the extraction
-for seeds 3 (six samples), 2 (two samples) and 4 (one sample), the
+for seeds 3 (six samples), 2 (two samples) and 4 (two samples), on a
 machine shared with other runs. In every sample that ran, the chain run
 and the whole detector found their operating points on the first Newton
 run, with no gmin or source stepping and no transient operating point.
 The latch search skips direct Newton by its own option and completed
 dynamic gmin stepping in every transient. The front end of sample 30005
-and the noise deck of sample 30004 also went through dynamic gmin
-stepping, which completed each time.
+and the noise decks of samples 30004 and 20002 also went through dynamic
+gmin stepping, which completed each time.
 
-Sample 30003, which had failed every method before, found both of its
-chain operating points, but its latch search took 981 s on the loaded
+Sample 30003, which had failed every method before, found the operating
+points of its chain run and whole detector at once, but its latch search took 981 s on the loaded
 machine and the bench's 25 minutes ran out in the whole-detector
 transient, so it has no figures.
 
@@ -125,8 +125,35 @@ transient, so it has no figures.
      - 22.5
      - 16.0
      - 29
-SEED2_AND_4
+   * - 20001
+     - build/signoff/hA_seed2
+     - 0.34
+     - 0.49
+     - 23.2
+     - 17.2
+     - 32
+   * - 20002
+     - build/signoff/hA_seed2
+     - 0.48
+     - 1.09
+     - 22.9
+     - 15.1
+     - 36
+   * - 40001
+     - build/signoff/hA_seed4
+     - 0.41
+     - 0.54
+     - 27.9
+     - 16.2
+     - 30
+   * - 40002
+     - build/signoff/hA_seed4
+     - 0.46
+     - 0.87
+     - 22.5
+     - 15.6
+     - 31
 
-Centre codes 35 and 29 lie outside the design's 30 to 34, as on the
+Centre codes 35, 29 and 36 lie outside the design's 30 to 34, as on the
 project's own draw (note on the centre code over mismatch). The rows of
 dnl, inl and both margins hold in every sample.
