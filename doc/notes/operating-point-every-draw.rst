@@ -76,9 +76,12 @@ and the noise decks of samples 30004 and 20002 also went through dynamic
 gmin stepping, which completed each time.
 
 Sample 30003, which had failed every method before, found the operating
-points of its chain run and whole detector at once, but its latch search took 981 s on the loaded
-machine and the bench's 25 minutes ran out in the whole-detector
-transient, so it has no figures.
+points of its chain run and whole detector at once, but its latch search
+took 981 s on the loaded machine and the bench's 25 minutes ran out in
+the whole-detector transient. We reran its bench command by hand with
+the same header and netlist (build/hA_rerun30003, outside signoff's time
+limit). It took 21 minutes alone on the machine, 756 s of them in the
+latch search, and every operating point converged as above.
 
 .. list-table:: Detect bench at ss_cold, extracted chain
    :header-rows: 1
@@ -104,6 +107,13 @@ transient, so it has no figures.
      - 24.3
      - 14.8
      - 33
+   * - 30003
+     - build/hA_rerun30003
+     - 0.40
+     - 0.64
+     - 25.6
+     - 18.6
+     - 30
    * - 30004
      - build/signoff/hA_seed3
      - 0.43
