@@ -31,8 +31,8 @@ receiver's pfet (XRU) changed nothing.
 
 Fix
 ---
-XRW is drawn larger at the same or a similar width over length, identical
-in both line drivers, so its gate adds to every line alike. The receiver
+XRW is drawn with a larger area, identical in both line drivers, so its
+gate adds to every line alike. The receiver
 bench (``benches/receiver.sp``: one driver, line and receiver of the
 fixture, the line voltage at which the receiver output crosses half
 supply) gives the trip, and its own row holds one receiver's trip sigma
@@ -73,8 +73,8 @@ The receiver bench runs are ``build/signoff/hB_rx0``, ``hB_try1_receiver``,
 ``hB_scr_pn_base``, ``hB_scr_pn_w4l03``, ``hB_scr_pn_w8l06`` and
 ``hB_scr_candn`` (ss_cold without mismatch, the last one attempt 3). The
 detect runs are ``build/signoff/hB_try1``, ``hB_try2`` and ``hB_try3``, and
-the row before the change comes from the whole run of make test. Dnl and inl are the
-largest, alarm and quiet the smallest over the samples that finished.
+the row before the change comes from the whole run of make test. Dnl and
+inl are the largest, alarm and quiet the smallest over the samples that finished.
 Attempt 1 was stopped after samples 1 to 3, once the front end of samples
 4 to 6 had run, and attempt 3 ran samples 1 to 3 only.
 
@@ -83,16 +83,18 @@ against -54 to +55 ps, 0.5 LSB sigma over the six samples) and its centre
 codes of 31 to 34 meet the row at ss_cold. Dnl, inl and both margins stay
 where they were, and the receiver output reaches the chain 39 ps later at
 ss_cold (the line crosses half supply 55 ps later and the receiver is
-15 ps faster). The
-composed sweep at tt on the kept cell is given below.
+15 ps faster). The composed sweep at tt on the kept cell (``build/signoff/hB_keep_sweep``,
+extracted chain) read 7.23 fF per code against 7.01 before, codes 18 and 46
+at 100 fF on L2 and on L1, code 32 unprobed and a composition error of
+0.024 LSB.
 
 Note that the longer nfet gives a slower output edge (94.5 ps against
 88.1 ps at ss_cold), and the detect bench's shift error grew from 0.66 to
 0.92 ps to 0.93 to 1.11 ps, a row that is already open. Attempts 1 and 3
 kept l=0.3 and a sharper edge, and their shift errors fell to 0.31 to 0.45
 and 0.57 to 0.69 ps over samples 1 to 3, at a wider front-end spread. The
-drivers' own 8.5 ps now dominates the skew, mostly from the P units'
-current matching, and is not touched here.
+drivers' own 8.5 ps in the scratch deck is now as large as the receivers'
+part and is not touched here.
 
 The centre code row is still to be run at tt and ff_hot with the kept
 receiver, so it stays in the pending list.
