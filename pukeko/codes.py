@@ -6,14 +6,14 @@ STAGES = 64
 UNDECIDED_BAND = 0.1  # half-width of the forbidden band around vdd/2, in units of vdd
 
 
-def bits_from_volts(volts, vdd):
-    """Latch outputs q1..q64 in volts to bits, refusing undecided levels."""
+def bits_from_volts(volts, vdd, count=STAGES):
+    """Latch outputs q1..q64 (or the first count of them) in volts to bits, refusing undecided levels."""
     vdd = finite_number(vdd, "vdd")
     if vdd <= 0:
         raise ValueError(f"vdd must be positive, got {vdd}")
     volts = finite_array(volts, "latch voltages")
-    if volts.size != STAGES:
-        raise ValueError(f"expected {STAGES} latch voltages, got {volts.size}")
+    if volts.size != count:
+        raise ValueError(f"expected {count} latch voltages, got {volts.size}")
 
     undecided = np.abs(volts - vdd / 2) <= UNDECIDED_BAND * vdd
     if np.any(undecided):
