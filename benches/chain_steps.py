@@ -17,12 +17,14 @@ STEPS = 12  # across the predicted transition, 0.33 LSB either side
 LATCHES_PAST = 3  # read past the stepped transition
 
 # RACE TRAIN
-# The return edge runs on the elements' small pull-ups, about 1.8 times slower than the race edge
-# at tt, so the next test edge must wait until the return has passed the last latch read. Latches
-# further on are not raced again, since the next race edge swallows the return there.
+# The return edge runs on the elements' small pull-ups and falls behind the race edge, so the next
+# test edge must wait until the return has passed the last latch read. Latches further on are not
+# raced again, since the next race edge swallows the return there. The return lags by about 0.55 of
+# the race edge's own time at tt and by about 1.0 at ss_cold, where 0.8 let the second race run
+# into the first one's return at stage 28.
 EDGE = 100e-12  # source rise and fall
 RETURN_AFTER = 0.4e-9  # source pulse width beyond the largest skew
-RETURN_LAG = 0.8  # how far the return falls behind the race edge, per time of the race edge (0.55 at tt)
+RETURN_LAG = 1.3  # of the race edge's time to the last latch read
 RECOVERY = 0.5e-9
 CAPTURE_AFTER = 0.6e-9  # q is read this long after the later of the stage's two chain edges
 STOP_AFTER = 0.8e-9  # past the last race's predicted capture

@@ -28,7 +28,7 @@ def run_settings(run, out):
 def main():
     if len(sys.argv) < 4:
         raise BenchError("usage: sweep_step.py RUN_FOLDER OUT_FOLDER SOURCE_SKEW_PS...")
-    run, out = Path(sys.argv[1]), Path(sys.argv[2])
+    run, out = Path(sys.argv[1]).resolve(), Path(sys.argv[2]).resolve()
     skews = np.array([float(word) * 1e-12 for word in sys.argv[3:]])
     bench = run_settings(run, out)
     chain, _ = cp.read_chain((run / "sweep_chain.log").read_text(), "sweep_chain", bench["vdd"])

@@ -1,0 +1,96 @@
+Code reversals on the sweep bench
+=================================
+
+Bench
+-----
+The monotonic row counts code reversals as a probe grows from 0 to 100 fF
+on either line. A composed code is the first latch whose transition lies
+above one shifted skew, so it cannot reverse, and the sweep bench
+(``benches/sweep.py``) counts in two records where a reversal can arise:
+
+- the front end's chain input skew (fin - sin) at every sweep point, 0 to
+  100 fF on L1 and 0 to 100 fF on L2, from the sweep's own front-end run.
+  The skew must rise with a probe on L1 and fall with a probe on L2, and
+  every step against that is one reversal;
+- the drawn chain from the bench's netlist (the merged extraction) with its
+  own 64 latches, stepped across the transition nearest the unprobed code.
+  Every fall of the latched code as the input skew moves toward L1-late is
+  one reversal.
+
+The counting is in ``pukeko/monotonic.py``. A record with a missing point,
+a NaN, the wrong length, unsorted skews or a step over 0.1 LSB fails the
+bench, and so does a stepped record whose code never moves.
+
+Stepped chain
+-------------
+The stepped chain runs the circuit of the chain's own edge deck (kit
+buffers into the chain inputs, the front end idle), with a train of test
+edges in one transient. Each race steps the source skew, and the next test
+edge comes after the return edge of the race before it. The return edge
+runs on the elements' small pull-ups and lags the race edge more and more
+along the chain, by about 0.55 of the race edge's own time at tt and about
+1.0 at ss_cold, so a train that read all 64 latches would cost about as
+much as separate races. The train therefore stops each race at the latch
+that decides:
+
+- the stepped stage is the one whose composed transition lies nearest the
+  unprobed skew, from the sweep's chain run;
+- latches 1 to the stepped stage + 3 are read, each 0.6 ns after the later
+  of its own two chain edges in that race;
+- the period is the pulse width plus 1.3 times the race edge's time to the
+  last latch read plus 0.5 ns;
+- the code is the count of zeros before the first one among the latches
+  read, which is ``first_one`` of all 64 whenever the first one lies among
+  them, and a race fails when none reads one.
+
+The source skews step by 0.055 LSB, 13 races over +/-0.33 LSB around the
+predicted transition, because the skew measured at the chain's inputs
+moves from the sources' skew by 0.2 to 1.1 ps from race to race. A race
+fails when a chain node of a latch read has already returned at its capture
+or when a stage delay has moved by more than 0.2 ns from the first race,
+which is what a race edge swallowed by the return before it would show. The
+bench also prints, for each race, the tap skew at the last latch read plus
+the input skew, against their median. That sum stays put when the chain
+shifts rigidly with the input skew, so it shows how far the races of one
+train disturb each other.
+
+Results
+-------
+All figures come from the drawn chain's merged extraction (capacitance
+only) and the front end's schematic cells, with no mismatch.
+
+==========================  ==================  ============  =========
+run folder                  corner              front end     chain
+==========================  ==================  ============  =========
+build/signoff/hC_tt2        tt                  0 reversals   0 reversals
+build/signoff/hC_ss_cold    ss_cold             0 reversals   not read
+build/signoff/hC_ff_hot     ff_hot              FFH_FRONT     FFH_CHAIN
+==========================  ==================  ============  =========
+
+At tt the front end's skew moved by 16.9 ps for the first 5 fF and by
+15.7 ps for the last, on either line, and at ss_cold by 18.3 to 17.1 ps.
+The chain run put the centre transition at stage 33, at +8.87 ps, with an
+LSB of 22.90 ps. The stepped codes read 32 up to +9.22 ps and 33 from
++10.52 ps (input skews measured at the chain's ports), with the largest
+measured step 1.78 ps (0.078 LSB). The sum of the tap skew at stage 36 and
+the input skew stayed within 0.022 LSB of its median over the 13 races,
+while each race's stage delays moved by about 10 ps against the first
+race, alike in both chains. The 13 races took 1,121 s of CPU in one
+transient of 86.6 ns.
+
+The first tt run (build/signoff/hC_tt) stepped the sources by 0.09 LSB, and
+the measured skew stepped by up to 2.50 ps (0.109 LSB), so the bench
+stopped there. Its 11 races read 32 up to +9.55 ps and 33 from +11.30 ps,
+with no reversal, in 959 s of CPU. At ss_cold with a period of 0.8 times
+the race edge's time the second race ran into the first race's return from
+about stage 28 on and its 31st stage never rose, so the bench stopped. The
+period now takes 1.3 times that time, which has not been run at ss_cold.
+
+Cost
+----
+The stepping is the largest part of the sweep. At tt the chain run took
+260 s, the front end 35 s and the 13 races 1,188 s of a machine that ran
+about ten simulations on eight cores. The plan's 25 CPU-minutes for the
+sweep and the model's fit at the three corners are therefore not met. With
+the longer period a train costs about 10.3 ns a race at tt and about 13 ns
+at ss_cold, and the sweep bench's limit is 150 minutes.
