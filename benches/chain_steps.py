@@ -17,13 +17,14 @@ STEPS = 12  # across the predicted transition, 0.33 LSB either side
 LATCHES_PAST = 3  # read past the stepped transition
 
 # RACE TRAIN
-# The return edge runs on the elements' small pull-ups and falls behind the race edge, so the next
-# test edge must wait until the return has passed the last latch read. Latches further on are not
-# raced again, since the next race edge swallows the return there. The return lags by about 0.55 of
-# the race edge's own time at tt and by about 1.0 at ss_cold, where 0.8 let the second race run
-# into the first one's return at stage 28.
+# The return edge runs on the elements' small pull-ups, and its speed against the race edge moves
+# with the corner. At ff_hot a 0.4 ns input pulse died in the lag elements, and at ss_cold the
+# return lags by about 1.0 of the race edge's own time (0.55 at tt), where a period of 0.8 of it
+# let the second race run into the first one's return at stage 28. So the inputs return only once
+# the last latch read has been captured, and the next test edge waits until the return has passed
+# that latch. Latches further on are not raced again, since the next race edge swallows the return there.
 EDGE = 100e-12  # source rise and fall
-RETURN_AFTER = 0.4e-9  # source pulse width beyond the largest skew
+RETURN_AFTER = 0.4e-9  # after the last latch read is captured
 RETURN_LAG = 1.3  # of the race edge's time to the last latch read
 RECOVERY = 0.5e-9
 CAPTURE_AFTER = 0.6e-9  # q is read this long after the later of the stage's two chain edges
@@ -42,10 +43,11 @@ def source_skews(predicted, lsb):
     return predicted + lsb * SOURCE_STEP_LSB * (np.arange(STEPS + 1) - STEPS / 2)
 
 
-def train_timing(chain, last, width):
-    """Period of the race train and the time from a chain input to the last latch read (s)."""
+def train_timing(chain, last, skews):
+    """Input pulse width, period of the race train and the time from a chain input to the last latch read (s)."""
     reach = max(chain.fast[last] - chain.fin, chain.slow[last] - chain.sin)
-    return width + RETURN_LAG * reach + RECOVERY, reach
+    width = float(np.max(np.abs(skews))) + reach + CAPTURE_AFTER + RETURN_AFTER
+    return width, width + RETURN_LAG * reach + RECOVERY, reach
 
 
 def pwl(edges, vdd):
@@ -58,12 +60,11 @@ def pwl(edges, vdd):
 
 def steps_deck(bench, skews, chain, last, largest=cp.LARGEST_STEP):
     """The chain alone from kit buffers, raced once at each source skew (s) in one transient."""
-    width = float(np.max(np.abs(skews))) + RETURN_AFTER
-    period, reach = train_timing(chain, last, width)
+    width, period, reach = train_timing(chain, last, skews)
     starts = cp.CHAIN_START + period * np.arange(len(skews))
     fast = [(start + max(skew, 0.0), start + width) for start, skew in zip(starts, skews)]
     slow = [(start + max(-skew, 0.0), start + width) for start, skew in zip(starts, skews)]
-    stop = starts[-1] + width + reach + CAPTURE_AFTER + STOP_AFTER
+    stop = starts[-1] + max(np.abs(skews)) + reach + CAPTURE_AFTER + STOP_AFTER
 
     text = cp.edge_chain_deck(bench, 0.0)
     text = text[:text.index("\n.control")]

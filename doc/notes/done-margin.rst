@@ -12,18 +12,18 @@ from its later input to done. Both slowest states read alike, and the
 figures come from the drawn chain's merged extraction with the front end's
 schematic cells:
 
-=========  ======================  =====================  ===========
-corner     done after the edge     margin                 run folder
-=========  ======================  =====================  ===========
-tt         13.23 ns                4.77 ns                build/signoff/hC_tt2
-ss_cold    17.32 ns                0.68 ns                build/signoff/hC_ss_cold
-ff_hot     FFH_DONE ns             FFH_MARGIN ns          build/signoff/hC_ff_hot
-=========  ======================  =====================  ===========
+=======  ===================  ========  ========================
+corner   done after the edge  margin    run folder
+=======  ===================  ========  ========================
+tt       13.23 ns             4.77 ns   build/signoff/hC_tt2
+ss_cold  17.32 ns             0.68 ns   build/signoff/hC_ss_cold
+ff_hot   11.61 ns             6.39 ns   build/signoff/hC_ff_hot
+=======  ===================  ========  ========================
 
-At ss_cold the bench stopped at the stepped chain before it printed its
-figures, so the ss_cold figures were composed by hand with the bench's own
-functions from that run's chain and front-end logs. The unprobed state
-(p0) reads done at 16.99 ns there, and 100 fF on L1 at 17.34 ns.
+At ss_cold and ff_hot the bench stopped at the stepped chain before it
+printed its figures, so those figures were composed by hand with the
+bench's own functions from the runs' chain and front-end logs. At ss_cold
+the unprobed state reads done at 16.99 ns and 100 fF on L1 at 17.34 ns.
 
 Cause
 -----
