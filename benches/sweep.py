@@ -42,14 +42,13 @@ def step_chain(bench, chain, levels, lsb, centre_skew, centre_code, largest=cp.L
     """Codes of the chain's own latches stepped across the transition nearest the unprobed code."""
     stage = chain_steps.stepped_stage(levels, centre_skew, centre_code)
     last = min(stage + chain_steps.LATCHES_PAST, cp.STAGES)
-    if skews is None:
+    refine = skews is None
+    if refine:
         skews = chain_steps.source_skews(levels[stage - 1], lsb)
-    text, period = chain_steps.steps_deck(bench, skews, chain, last, largest)
     started = cpu_seconds()
-    log = run_decks(bench["dir"], {name: text})[name]
-    measured, found, taps = chain_steps.read_steps(log, name, len(skews), last, bench["vdd"])
-    return {"stage": stage, "last": last, "source": np.asarray(skews), "measured": measured, "codes": found,
-            "taps": taps, "period": period, "cpu": cpu_seconds() - started, "predicted": levels[stage - 1]}
+    source, measured, found, taps = chain_steps.run_races(bench, chain, last, skews, lsb, name, largest, refine)
+    return {"stage": stage, "last": last, "source": source, "measured": measured, "codes": found,
+            "taps": taps, "cpu": cpu_seconds() - started, "predicted": levels[stage - 1]}
 
 
 def main():
@@ -124,8 +123,7 @@ def stepped_reversals(steps, lsb):
         print(f"# step at {steps['measured'][index] * 1e12:+.2f} ps ({steps['source'][index] * 1e12:+.2f} ps at the sources): "
               f"code {steps['codes'][index]}, stage {steps['last']} skew off a rigid shift by {spread[index] / lsb:+.3f} LSB")
     print(f"# stepped stage {steps['stage']} (predicted at {steps['predicted'] * 1e12:+.2f} ps), latches 1 to {steps['last']} read; "
-          f"{len(found)} steps and {len(found)} races in one transient at a {steps['period'] * 1e9:.2f} ns period, "
-          f"{steps['cpu']:.0f} s of CPU", flush=True)
+          f"{len(found)} races, one transient each, {steps['cpu']:.0f} s of CPU", flush=True)
     try:
         return monotonic.code_reversals(skews, found, chain_steps.STEP_LSB * lsb)
     except ValueError as error:
