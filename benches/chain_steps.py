@@ -37,9 +37,9 @@ def source_skews(predicted, lsb):
     return predicted + lsb * SOURCE_STEP_LSB * (np.arange(STEPS + 1) - STEPS / 2)
 
 
-def opening_deck(bench):
+def opening_deck(bench, idle=False):
     """The chain alone from kit buffers, parsed and not yet run."""
-    text = cp.edge_chain_deck(bench, 0.0)
+    text = cp.edge_chain_deck(bench, 0.0, idle=idle)
     return text[:text.index("\n.control")] + "\n.control\necho opened\n.endc\n.end\n"
 
 
@@ -94,12 +94,12 @@ def read_race(log, name, last, vdd):
     return fin - sin, code, slow[-1] - fast[-1]
 
 
-def run_races(bench, chain, last, skews, lsb, name, largest=cp.LARGEST_STEP, refine=True):
+def run_races(bench, chain, last, skews, lsb, name, largest=cp.LARGEST_STEP, refine=True, idle=False):
     """Races at the given source skews, with races added where the measured steps are too wide.
 
     Returns the source skews, measured skews, codes and tap skews in the order they ran.
     """
-    text = opening_deck(bench)
+    text = opening_deck(bench, idle)
     pulses = {source: pulse_fields(text, source, bench["vdd"]) for source in ("vfast", "vslow")}
     session = Session(bench["dir"], name, text)
     records = []

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench_tools import ROOT, BenchError, chain_parts, deck, fill, seconds, states, top_level
+from bench_tools import ROOT, BenchError, chain_parts, deck, fill, run_decks, seconds, states, top_level
 from pukeko import codes, compose, quiescent, spicelog
 
 STAGES = codes.STAGES
@@ -100,9 +100,32 @@ def chain_levels(netlist):
         raise BenchError(f"idle chain levels: {error}") from None
 
 
-def chain_nodeset(bench, prefix):
-    """.nodeset lines that hold every chain node at its level with both inputs low."""
-    return quiescent.nodeset(chain_levels(str(bench["netlist"])), prefix, bench["vdd"])
+def chain_nodeset(bench, prefix, idle):
+    """.nodeset lines that hold every chain node at its level with both inputs low, if idle is set."""
+    return quiescent.nodeset(chain_levels(str(bench["netlist"])), prefix, bench["vdd"]) if idle else ""
+
+
+def no_operating_point(log):
+    """True when gmin and source stepping both failed in a log."""
+    return bool(re.search(r"(?mi)^warning: source stepping failed|^note: transient op started", log))
+
+
+def run_chain_decks(folder, makers):
+    """run_decks for {name: make(idle) -> deck text} of decks that hold the chain.
+
+    Started from the chain's idle levels, a transient took about twice as long as from 0 V, so a
+    deck starts from them only after Newton from 0 V, gmin and source stepping have all failed.
+    """
+    logs = {}
+    for name, make in makers.items():
+        try:
+            logs |= run_decks(folder, {name: make(False)})
+        except BenchError:
+            if not no_operating_point((folder / f"{name}.log").read_text(errors="replace")):
+                raise
+            print(f"# {name}: no operating point from 0 V, run again from the chain's idle levels", flush=True)
+            logs |= run_decks(folder, {name: make(True)})
+    return logs
 
 
 # FRONT END
@@ -128,7 +151,7 @@ def front_end_times(log, name, expected):
 
 # CHAIN RUN
 
-def chain_deck(bench, state, bias=BIAS_CURRENT, stop=CHAIN_STOP):
+def chain_deck(bench, state, bias=BIAS_CURRENT, stop=CHAIN_STOP, idle=False):
     """The chain on the front end's receivers at one line state.
 
     The run ends once done has risen, or stop (s) after the front end's own stop.
@@ -138,12 +161,12 @@ def chain_deck(bench, state, bias=BIAS_CURRENT, stop=CHAIN_STOP):
         "EDGE_AT": seconds(EDGE_AT), "STOP": seconds(EDGE_AT + FRONT_STOP + stop), "BIAS": f"{bias:.6g}",
         "CHARGE_BEFORE": seconds(CHARGE_BEFORE), "CHARGE_AFTER": seconds(CHARGE_AFTER), "DONE_LEVEL": f"{0.9 * bench['vdd']:g}",
         "FAST_NODES": " ".join(stage_nodes("fast", "xchain.")), "SLOW_NODES": " ".join(stage_nodes("slow", "xchain.")),
-        "NODESET": chain_nodeset(bench, "xchain."),
+        "NODESET": chain_nodeset(bench, "xchain.", idle),
     }
     return fill(deck("chain_run.sp"), values)
 
 
-def edge_chain_deck(bench, skew, bias=BIAS_CURRENT, stop=CHAIN_STOP):
+def edge_chain_deck(bench, skew, bias=BIAS_CURRENT, stop=CHAIN_STOP, idle=False):
     """The chain alone from kit buffers, with its fast input late by skew (s) against its slow input.
 
     The input skew can be set at will here, but the buffers' edges are sharper than the receivers'.
@@ -156,7 +179,7 @@ def edge_chain_deck(bench, skew, bias=BIAS_CURRENT, stop=CHAIN_STOP):
         "FAST_TO": seconds(fast_at + CHARGE_WINDOW), "SLOW_TO": seconds(slow_at + CHARGE_WINDOW),
         "STOP": seconds(max(fast_at, slow_at) + stop), "DONE_LEVEL": f"{0.9 * bench['vdd']:g}", "BIAS": f"{bias:.6g}",
         "FAST_NODES": " ".join(stage_nodes("fast", "xchain.")), "SLOW_NODES": " ".join(stage_nodes("slow", "xchain.")),
-        "NODESET": chain_nodeset(bench, "xchain."),
+        "NODESET": chain_nodeset(bench, "xchain.", idle),
     }
     return fill(deck("chain_edges.sp"), values)
 
@@ -188,7 +211,7 @@ def chain_duration(run):
     return run.done - max(run.fin, run.sin)
 
 
-def detector_deck(bench, line_states, front, duration):
+def detector_deck(bench, line_states, front, duration, idle=False):
     """The whole detector for each state, read past done.
 
     The capture time follows the latest chain input of these states in the front end, plus the
@@ -202,7 +225,7 @@ def detector_deck(bench, line_states, front, duration):
         "TOP": top, "EDGE_AT": seconds(EDGE_AT), "STOP": seconds(capture + 10e-12), "CAPTURE": seconds(capture),
         "FIN_NODE": f"xdut.{NODES['fast_input']}", "SIN_NODE": f"xdut.{NODES['slow_input']}",
         "FAST_NODES": " ".join(stage_nodes("fast", prefix)), "SLOW_NODES": " ".join(stage_nodes("slow", prefix)),
-        "NODESET": chain_nodeset(bench, prefix),
+        "NODESET": chain_nodeset(bench, prefix, idle),
     }
     return fill(deck("detector_states.sp"), values)
 

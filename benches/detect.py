@@ -254,7 +254,7 @@ def simulate(bench):
     # CHAIN RUN
     # A chain run, the latch array and the whole detector each hold over 2 GB, so the bench runs one
     # ngspice at a time, and sign-off can run several samples side by side.
-    log = run_decks(folder, {"detect_chain": cp.chain_deck(bench, line_states[REFERENCE])})["detect_chain"]
+    log = cp.run_chain_decks(folder, {"detect_chain": lambda idle: cp.chain_deck(bench, line_states[REFERENCE], idle=idle)})["detect_chain"]
     reference, loads = cp.read_chain(log, "detect_chain", bench["vdd"])
 
     # FRONT END AND LATCH OFFSETS
@@ -266,8 +266,8 @@ def simulate(bench):
     # The -12 % baseline moves the crossing furthest from the reference run, so one whole-detector
     # state there checks both the shift of the chain times and the composition with the front end.
     checks = {CHECKED: line_states[CHECKED]}
-    logs = run_decks(folder, {"detect_detector": cp.detector_deck(bench, checks, front, cp.chain_duration(reference)),
-                              "detect_noise": noise_deck(bench, float(np.mean(loads)))}, parallel=1)
+    logs = cp.run_chain_decks(folder, {"detect_detector": lambda idle: cp.detector_deck(bench, checks, front, cp.chain_duration(reference), idle)})
+    logs |= run_decks(folder, {"detect_noise": noise_deck(bench, float(np.mean(loads)))})
     detector = cp.read_detector(logs["detect_detector"], "detect_detector", list(checks), bench["vdd"])
     return reference, loads, offsets, front, detector, logs["detect_noise"]
 

@@ -66,8 +66,12 @@ def check_condition(log, name, bench, analyses):
 
 
 def run(bench, name, text, analyses):
+    """Run one deck, or a chain deck given as make(idle) -> text, and check its condition."""
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = run_decks(bench["dir"], {name: text})[name]
+    if callable(text):
+        log = cp.run_chain_decks(bench["dir"], {name: text})[name]
+    else:
+        log = run_decks(bench["dir"], {name: text})[name]
     done = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = done.ru_utime + done.ru_stime - used.ru_utime - used.ru_stime
     print(f"# {name} took {cpu:.0f} s of CPU", flush=True)
@@ -80,7 +84,7 @@ def simulate(bench, wanted, bias=cp.BIAS_CURRENT, stop=cp.CHAIN_STOP, loads=None
     prefix, cpu = f"drift_{bench['condition']}" + ("_starved" if bias != cp.BIAS_CURRENT else ""), 0.0
 
     # CHAIN RUN
-    log, used = run(bench, f"{prefix}_chain", cp.chain_deck(bench, wanted[REFERENCE], bias, stop), 1)
+    log, used = run(bench, f"{prefix}_chain", lambda idle: cp.chain_deck(bench, wanted[REFERENCE], bias, stop, idle), 1)
     reference, measured = cp.read_chain(log, f"{prefix}_chain", bench["vdd"])
     cpu += used
 

@@ -46,7 +46,13 @@ def step_chain(bench, chain, levels, lsb, centre_skew, centre_code, largest=cp.L
     if refine:
         skews = chain_steps.source_skews(levels[stage - 1], lsb)
     started = cpu_seconds()
-    source, measured, found, taps = chain_steps.run_races(bench, chain, last, skews, lsb, name, largest, refine)
+    try:
+        source, measured, found, taps = chain_steps.run_races(bench, chain, last, skews, lsb, name, largest, refine)
+    except BenchError:
+        if not cp.no_operating_point((bench["dir"] / f"{name}.log").read_text(errors="replace")):
+            raise
+        print(f"# {name}: no operating point from 0 V, raced again from the chain's idle levels", flush=True)
+        source, measured, found, taps = chain_steps.run_races(bench, chain, last, skews, lsb, name, largest, refine, True)
     return {"stage": stage, "last": last, "source": source, "measured": measured, "codes": found,
             "taps": taps, "cpu": cpu_seconds() - started, "predicted": levels[stage - 1]}
 
@@ -58,7 +64,7 @@ def main():
     folder = bench["dir"]
 
     # CHAIN AT THE CENTRE
-    log = run_decks(folder, {"sweep_chain": cp.chain_deck(bench, line_states["p0"])})["sweep_chain"]
+    log = cp.run_chain_decks(folder, {"sweep_chain": lambda idle: cp.chain_deck(bench, line_states["p0"], idle=idle)})["sweep_chain"]
     chain, loads = cp.read_chain(log, "sweep_chain", bench["vdd"])
 
     # FRONT END
@@ -78,7 +84,7 @@ def main():
 
     # WHOLE DETECTOR
     checks = {name: line_states[name] for name, (cap, _) in points.items() if cap in DETECTOR_POINTS}
-    logs = run_decks(folder, {"sweep_detector": cp.detector_deck(bench, checks, front, cp.chain_duration(chain))})
+    logs = cp.run_chain_decks(folder, {"sweep_detector": lambda idle: cp.detector_deck(bench, checks, front, cp.chain_duration(chain), idle)})
     detector = cp.read_detector(logs["sweep_detector"], "sweep_detector", list(checks), bench["vdd"])
     latched = {points[name][0]: record.code for name, record in detector.items()}
     error_lsb, notes = cp.composition_check(chain, levels, front, detector, lsb)
