@@ -32,5 +32,6 @@ the centre code over mismatch), and the chain bench read 22.96, 23.43 and
 24.84 ps, as the chain bench's runs before the shunt had (build/hl_chain).
 
 The shunt did not cure the failure, which came back in the chain run of
-other draws. The whole-detector deck now also starts from the chain's
-idle levels.
+other draws. The whole-detector deck is now run again from the chain's
+idle levels when gmin and source stepping both fail from 0 V (note on the
+chain run without an operating point in other mismatch draws).

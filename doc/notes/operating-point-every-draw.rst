@@ -63,11 +63,24 @@ in both configurations.
 The function bench and the chain bench are plain decks and do not take
 the nodeset yet. Neither has failed its operating point so far.
 
+Started from the idle levels, the transient itself took about twice as
+long. The sweep's chain run at tt (no mismatch, extracted), run by hand
+side by side from scratch copies of its deck with and without the
+``.nodeset`` lines, took 420 s of CPU with them and 208 s without, with
+the same edge times to the last digit. Every deck that holds the chain therefore starts from
+0 V, and only a deck whose log shows that gmin and source stepping both
+failed is run again from the idle levels (``run_chain_decks`` in
+``benches/composition.py``, and the sweep's stepped chain likewise). The
+draws that converge from 0 V cost what they did before the fix. The seed
+runs below were made while every deck started from the idle levels.
+
 Runs
 ----
 We ran the detect bench with ``signoff sim`` at ss_cold on the extraction
 for seeds 3 (six samples), 2 (two samples) and 4 (two samples), on a
-machine shared with other runs. In every sample that ran, the chain run
+machine shared with other runs, with the receiver's former input nfet
+(w=2 l=0.15). Seeds 2 and 4 ran two samples each for lack of time, so
+three full seeds are not yet shown. In every sample that ran, the chain run
 and the whole detector found their operating points on the first Newton
 run, with no gmin or source stepping and no transient operating point.
 The latch search skips direct Newton by its own option and completed
