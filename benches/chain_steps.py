@@ -5,6 +5,7 @@ import numpy as np
 import composition as cp
 from bench_tools import BenchError, Session, seconds, states
 from pukeko import codes, monotonic, spicelog
+from transitions import pulse_fields
 
 STAGES = codes.STAGES
 
@@ -41,16 +42,6 @@ def opening_deck(bench, idle=False):
     """The chain alone from kit buffers, parsed and not yet run."""
     text = cp.edge_chain_deck(bench, 0.0, idle=idle)
     return text[:text.index("\n.control")] + "\n.control\necho opened\n.endc\n.end\n"
-
-
-def pulse_fields(text, source, vdd):
-    found = re.findall(rf"(?m)^{source}\s+\S+\s+\S+\s+pulse\(([^)]*)\)", text)
-    if len(found) != 1:
-        raise BenchError(f"the chain deck has {len(found)} pulse sources named {source}")
-    fields = found[0].split()
-    if len(fields) != 7:
-        raise BenchError(f"{source} has {len(fields)} pulse fields, 7 expected")
-    return [f"{vdd:g}" if field == "{vdd}" else field for field in fields]
 
 
 def race_commands(name, skew, chain, last, vdd, pulses, largest):
@@ -100,7 +91,8 @@ def run_races(bench, chain, last, skews, lsb, name, largest=cp.LARGEST_STEP, ref
     Returns the source skews, measured skews, codes and tap skews in the order they ran.
     """
     text = opening_deck(bench, idle)
-    pulses = {source: pulse_fields(text, source, bench["vdd"]) for source in ("vfast", "vslow")}
+    pulses = {source: [f"{bench['vdd']:g}" if field == "{vdd}" else field for field in pulse_fields(text, source)]
+              for source in ("vfast", "vslow")}
     session = Session(bench["dir"], name, text)
     records = []
 

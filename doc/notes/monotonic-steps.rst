@@ -24,37 +24,37 @@ bench, and so does a stepped record whose code never moves.
 Stepped chain
 -------------
 The stepped chain runs the circuit of the chain's own edge deck (kit
-buffers into the chain inputs, the front end idle), with a train of test
-edges in one transient. Each race steps the source skew, and the next test
-edge comes after the return edge of the race before it. The return edge
-runs on the elements' small pull-ups, and its speed against the race edge
-moves with the corner. It lags the race edge more and more along the chain,
-by about 0.55 of the race edge's own time at tt and about 1.0 at ss_cold,
-while at ff_hot it outran the race edge in the lag elements. A train that
-read all 64 latches would cost more than separate races, so the train stops
-each race at the latch that decides:
+buffers into the chain inputs, the front end idle) in one ngspice session,
+which keeps the parsed circuit and its mismatch draw. Each race is a
+transient of its own from the operating point, with the two source delays
+set by ``alter``, so no race has to wait for the return edge of the one
+before it:
 
 - the stepped stage is the one whose composed transition lies nearest the
   unprobed skew, from the sweep's chain run;
 - latches 1 to the stepped stage + 3 are read, each 0.6 ns after the later
-  of its own two chain edges in that race;
-- the inputs return 0.4 ns after the last latch read has been captured, and
-  the next test edge follows 1.3 times the race edge's time to that latch
-  plus 0.5 ns later;
+  of its own two chain edges, and the transient stops 0.3 ns after the
+  last of those captures;
 - the code is the count of zeros before the first one among the latches
   read, which is ``first_one`` of all 64 whenever the first one lies among
   them, and a race fails when none reads one.
 
-The source skews step by 0.055 LSB, 13 races over +/-0.33 LSB around the
-predicted transition, because the skew measured at the chain's inputs
-moves from the sources' skew by 0.2 to 1.1 ps from race to race. A race
-fails when a chain node of a latch read has already returned at its capture
-or when a stage delay has moved by more than 0.2 ns from the first race,
-which is what a race edge swallowed by the return before it would show. The
-bench also prints, for each race, the tap skew at the last latch read plus
-the input skew, against their median. That sum stays put when the chain
-shifts rigidly with the input skew, so it shows how far the races of one
-train disturb each other.
+The source skews step by 0.08 LSB, five races over +/-0.16 LSB around the
+predicted transition. The skew measured at the chain's inputs wanders from
+the sources' skew by 0.2 to 1.1 ps from race to race, so a race is added
+midway between two neighbours whose measured skews lie more than 0.1 LSB
+apart, and past the end of the span when every race read the same code,
+six races at most. A record with a step still over 0.1 LSB, or whose code
+never moves, fails the bench. The bench also prints, for each race, the
+tap skew at the last latch read plus the input skew against their median,
+which stays put when the chain shifts rigidly with the input skew.
+
+An earlier cut carried the races as a train of test edges in one
+transient. The return edge runs on the elements' small pull-ups and lags
+the race edge by about 0.55 of its own time at tt and 1.0 at ss_cold,
+while at ff_hot a 0.4 ns input pulse died in the lag elements of the
+initial delay. A train safe at every corner would have run 190 to 280 ns,
+so the races became separate transients.
 
 Results
 -------
