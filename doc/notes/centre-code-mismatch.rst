@@ -96,5 +96,8 @@ and 0.57 to 0.69 ps over samples 1 to 3, at a wider front-end spread. The
 drivers' own 8.5 ps in the scratch deck is now as large as the receivers'
 part and is not touched here.
 
-The centre code row is still to be run at tt and ff_hot with the kept
-receiver, so it stays in the pending list.
+In the whole run of make test with the kept receiver (``.ci/run`` in a
+fresh clone of commit 95da225, extracted chain) the centre code read 32 to
+33 at tt, 31 to 34 at ss_cold and 32 to 33 at ff_hot over samples 1 to 6,
+so the row is met and has left the pending list. The shift error read
+0.27 to 0.65, 0.93 to 1.11 and 0.96 to 1.22 ps there and stays open.

@@ -25,6 +25,10 @@ printed its figures, so those figures were composed by hand with the
 bench's own functions from the runs' chain and front-end logs. At ss_cold
 the unprobed state reads done at 16.99 ns and 100 fF on L1 at 17.34 ns.
 
+In the whole run of make test (``.ci/run`` in a fresh clone of commit
+95da225, with the receiver's longer input nfet) the margin read 4.72,
+0.66 and 6.31 ns at tt, ss_cold and ff_hot.
+
 Cause
 -----
 At ss_cold the chain alone takes most of the slot. Its own time from the

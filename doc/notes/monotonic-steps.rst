@@ -58,52 +58,33 @@ so the races became separate transients.
 
 Results
 -------
-All figures come from the drawn chain's merged extraction (capacitance
-only) and the front end's schematic cells, with no mismatch.
+The figures below come from the whole run of make test (``.ci/run`` in a
+fresh clone of commit 95da225, run folders under
+build/signoff/detector/spec/sweep), on the drawn chain's merged extraction
+(capacitance only) and the front end's schematic cells, with no mismatch.
+Both records read no reversal at any corner.
 
-========================  =======  =============  ============
-run folder                corner   front end      chain
-========================  =======  =============  ============
-build/signoff/hC_tt2      tt       0 reversals    0 reversals
-build/signoff/hC_ss_cold  ss_cold  0 reversals    not read
-build/signoff/hC_ff_hot   ff_hot   0 reversals    not read
-========================  =======  =============  ============
+=======  ==============  ============  ==================  =================  ========  ==========
+corner   front end       stepped       races               codes              largest   stepping
+         reversals       stage                             (measured ps)      step      CPU (s)
+=======  ==============  ============  ==================  =================  ========  ==========
+tt       0               33            5                   32 to +7.45,       0.093     671
+                                                           33 from +9.59      LSB
+ss_cold  0               32            6 (one added)       31 to -8.13,       0.094     889
+                                                           32 from -7.01      LSB
+ff_hot   0               33            5                   32 to -0.08,       0.090     606
+                                                           33 from +1.98      LSB
+=======  ==============  ============  ==================  =================  ========  ==========
 
-The ss_cold and ff_hot front-end figures were counted by hand with the
-bench's own functions from those runs' logs, because the bench stopped at
-the stepped chain before it printed its figures.
+At ss_cold the fifth race's measured skew lay 3.0 ps (0.13 LSB) above the
+fourth, so the bench added a race between them. In every race the tap
+skew at the last latch read plus the input skew stayed within 0.004 LSB
+of its median, so the races shift the chain rigidly. The front end's skew
+moved by 16.3 ps for the first 5 fF and 15.1 ps for the last at tt, on
+either line (17.2 to 16.0 ps at ss_cold, 16.8 to 15.7 ps at ff_hot).
 
-At tt the front end's skew moved by 16.9 ps for the first 5 fF and by
-15.7 ps for the last, on either line, at ss_cold by 18.3 to 17.1 ps and at ff_hot by 17.3 to 16.0 ps.
-The chain run put the centre transition at stage 33, at +8.87 ps, with an
-LSB of 22.90 ps. The stepped codes read 32 up to +9.22 ps and 33 from
-+10.52 ps (input skews measured at the chain's ports), with the largest
-measured step 1.78 ps (0.078 LSB). The sum of the tap skew at stage 36 and
-the input skew stayed within 0.022 LSB of its median over the 13 races,
-while each race's stage delays moved by about 10 ps against the first
-race, alike in both chains. The 13 races took 1,121 s of CPU in one
-transient of 86.6 ns.
-
-The tt run above used a shorter train: each input returned 0.4 ns after
-its rise, and the next test edge followed 0.8 times the race edge's time
-to the last latch read plus 0.5 ns later (a period of 6.46 ns). That train
-failed at both other corners, so neither has a stepped record yet:
-
-- at ss_cold (build/signoff/hC_ss_cold) the second race ran into the first
-  race's return from about stage 28 on, and its 31st stage never rose;
-- at ff_hot (build/signoff/hC_ff_hot) the 0.4 ns input pulse died in the
-  lag elements of the initial delay, and no fast stage rose at all.
-
-The train now returns only after the last latch read has been captured and
-waits 1.3 times the race edge's time, which is safe whatever the return's
-speed. It has not been run. It gives periods of 17.5, 22.4 and 15.2 ns at
-tt, ss_cold and ff_hot, and transients of 218, 280 and 190 ns, against
-86.6 ns in the tt run above.
-
-The first tt run (build/signoff/hC_tt) stepped the sources by 0.09 LSB, and
-the measured skew stepped by up to 2.50 ps (0.109 LSB), so the bench
-stopped there. Its 11 races read 32 up to +9.55 ps and 33 from +11.30 ps,
-with no reversal, in 959 s of CPU.
+An earlier cut with the race train (build/signoff/hC_tt2, tt, 13 races at
+0.055 LSB) read 32 up to +9.22 ps and 33 from +10.52 ps, with no reversal.
 
 Step check
 ----------
@@ -127,11 +108,9 @@ The step on the code 32 side (+8.87 ps) was not checked.
 
 Cost
 ----
-The stepping is the largest part of the sweep. At tt the chain run took
-260 s, the front end 35 s and the 13 races 1,121 s of CPU in a transient
-of 86.6 ns, on a machine that ran about ten simulations on eight cores.
-The plan's 25 CPU-minutes for the sweep and the model's fit at the three
-corners are not met, and the safe train would cost about 2.5 times that
-transient. Separate races from one parsed circuit, as the transitions
-bench runs them, need no return at all and would cost about 8 ns and an
-operating point a race. The sweep bench's limit is now 240 minutes.
+The stepped races are the largest part of the sweep: 606 to 889 s of CPU
+a corner in the whole run, on a machine that ran eight simulations on
+eight cores, against about 240 s for the chain run. The plan's 25
+CPU-minutes for the sweep and the model's fit at the three corners are
+not met (the whole sweep took 70 minutes at three corners in that run),
+which the pending CPU budget records.
