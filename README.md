@@ -9,94 +9,98 @@ edge ─►[edge_gate]─┬─►[line_driver 1]─ l1_out ══ L1 ══ l1_
                        [ref_switch 2]        ibias 10 uA ─►[bias_mirror]── vbn to receivers and chain, vbpd to the drivers alone
 ```
 
-Every delay that sets the code is a charge moved by a current mirrored from the 10 uA bias. Each chain element is a starved inverter, whose starve device sits at vss and whose switch sits beside the switched node, followed by a plain inverter that gives the chain node a sharp edge. The fast, slow and lag elements differ only in their count of N units (15, 12 and 9 fingers of w=0.42 l=1 at 10 uA each). The initial delay is a Vernier pre-chain of twelve lag elements on the L1 path against twelve fast elements on the L2 path, so it holds the L1 edge back by about 32 LSB at every corner. The line drivers charge their lines through 26 P units on vbpd, a mirror branch of its own. Capacitance on L1 raises the code and capacitance on L2 lowers it, and balanced lines give code 32. The chain's vdd and vss rails must be strapped to the macro's met4 grid at least every 17 stages (about 200 um); fed from one end, the race current moves the starve bias by 5 mV.
+Every delay that sets the code is a charge moved by a current mirrored from the 10 uA bias. Each chain element is a starved inverter, whose starve device sits at vss and whose switch sits beside the switched node, followed by a plain inverter that gives the chain node a sharp edge. The fast, slow and lag elements differ only in their count of N units (15, 12 and 9 fingers of w=0.42 l=1 at 10 uA each). The initial delay is a Vernier pre-chain of twelve lag elements on the L1 path against twelve fast elements on the L2 path, so it holds the L1 edge back by about 32 LSB at every corner. The line drivers charge their lines through 26 P units on vbpd, a mirror branch of its own, and each line ends in a starved receiver whose input nfet (w=8 l=0.6) sets its trip. Capacitance on L1 raises the code and capacitance on L2 lowers it, and balanced lines give code 32. The chain's vdd and vss rails must be strapped to the macro's met4 grid at least every 17 stages (about 200 um); fed from one end, the race current moves the starve bias by 5 mV.
+
+The controller calibrates at start-up with three slots (no reference, then the 40 fF reference on L1, then on L2), keeps the baseline code b and the thresholds from the two reference codes, and alarms when a detection leaves the band around b (doc/controller.rst). A baseline stored at production test is compared as an offset in fF, o = 80 fF (b - 32)/(c1 - c2), with a tolerance of 15 fF. The drift bench applies that rule today; the RTL does not take it yet.
+
+The macro holds no feedback amplifier, so no stability row applies. The bias mirror's wide-swing cascode has a second stable state, which the start-up row covers: the supply ramps from 0 V with the bias current present from the start and arriving after the supply, and every mirrored unit current must settle within 5 % of its operating point.
 
 ## Results
 
-The figures below come from the whole `make test` of this revision in a fresh clone (`.ci/run`, 8 cores, an empty HOME), with the configuration's solver setting (`klu chgtol=1e-15 rshunt=1e12`) unless a bench sets its own; other runs are named where they are used. Every bench that holds the chain (chain, sweep, detect, drift, function, bias_race and the chain's own configuration) simulates the drawn chain's extraction, capacitance only, with Magic's parallel transistors merged. The stage, bias, start-up and reference-switch benches hold no chain and simulate the cells' schematics. "Limit" is the specification's or, for own rows, the design's budget. That run ended in SIGNOFF OPEN: every failing row is in `signoff/pending`.
+The figures below come from one whole `make test` of this revision (`.ci/run` in a fresh clone of commit 95da225, 8 cores, an empty HOME, `../shared` beside it). Every bench that holds the chain (function, sweep, detect, drift, chain, bias race) simulates the drawn chain's merged extraction, capacitance only, with the other blocks as schematics with wire estimates; signoff's own table labels these rows "on the schematic" because it does not count the project's merge as an extraction. The stage, bias, start-up, reference-switch and receiver benches hold no chain and simulate the cells' schematics, and the detect bench's latch search takes the tap buffers and latches from the cells' schematics. No figure comes from the model yet. Mismatch rows give the range over samples 1 to 6. The detector's configuration ended in SIGNOFF FAIL on one stale pending row (the centre code, met in this run and since taken off the list), and every other failing row was on the pending list. make stopped there, so the drawn chain's configuration was run by itself in the same clone afterwards (`signoff run signoff/vernier_chain.toml`): SIGNOFF PASS, with DRC, LVS, the extraction, its two rows and the layout fault, in 18 minutes and 23 CPU-minutes.
 
-| row | figure | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|---|
-| chain_lsb (own) | mean LSB of the chain, extracted | 20 to 30 ps | 22.96 ps | 23.43 ps | 24.84 ps | chain |
-| centre (chain bench) | code with equal chain inputs, extracted | 32 +/- 2 | 32 | 32 | 33 | chain |
-| done | chain decided after the edge, extracted | at most 16 ns | 11.9 ns | 15.8 ns | 10.4 ns | chain |
-| stage_lsb (own) | LSB of one stage, schematic cells | 20 to 30 ps | 22.5 ps | | | stage |
-| stage_lsb_spread (own) | sigma over mean of the stage LSB, 30 samples, schematic cells | at most 0.12 | 0.092 | | | stage |
-| decision_offset (own) | sigma of the tap and latch offset, 30 samples, schematic cells | at most 0.06 LSB | 0.063 LSB (missed) | | | stage |
-| resolution | fF per code | 4 to 10 | 7.01 | 6.60 | 7.37 | sweep |
-| range_minus, range_plus | codes at 100 fF on L2 and on L1 | at least 1, at most 63 | 18, 46 | 17, 47 | 19, 46 | sweep (whole-detector points) |
-| sweep_composition (own) | composed against whole-detector skews | at most 0.25 LSB | 0.038 | 0.054 | 0.030 | sweep |
-| dnl, inl | largest DNL and INL over samples 1 to 6 | 0.7 and 2 codes | 0.41 and 0.51 | 0.64 and 0.78 | 0.27 and 0.41 | detect |
-| alarm_40ff, quiet_12pct | smallest margins over the jitter, samples 1 to 6 | at least 3 sigma | 13.5 and 11.1 | 19.2 and 12.7 | 9.7 and 9.8 | detect |
-| latch_offset (own) | sigma of the 64 decision offsets, samples 1 to 6 | at most 0.06 LSB | 0.051 to 0.074 (missed) | 0.077 to 0.121 (missed) | 0.034 to 0.047 | detect |
-| detect_composition (own) | composed against the whole detector at -12 %, samples 1 to 6 | at most 0.25 LSB | 0.011 to 0.023 | 0.020 to 0.032 | 0.023 to 0.037 | detect |
-| detect_shift_error (own) | shifted chain times against the whole detector's, samples 1 to 6 | at most 0.5 ps | 0.25 to 0.51 ps (missed) | 0.66 to 0.92 ps (missed) | 0.74 to 1.04 ps (missed) | detect |
-| centre_code (own) | unprobed code at 0 % imbalance, samples 1 to 6 | 30 to 34 | 30 to 33 | 29 to 34 (missed) | 31 to 34 | detect |
-| jitter | rms skew between a detection and its baseline, estimate from .noise, samples 1 to 6 | | 3.3 to 4.4 ps | 2.7 to 3.5 ps | 4.2 to 5.4 ps | detect |
-| startup | largest unit-current error after power-up, schematic | at most 5 % | 0.10 % | 0.09 % | 0.11 % | startup |
-| bias_headroom (own) | smallest vds above vdsat in the mirror, schematic | at least 50 mV | 145 mV | 95 mV | 164 mV | bias |
-| bias_unit_n, bias_unit_pd (own) | unit currents, schematic | 9.5 to 10.5 uA | 10.14, 9.92 | 10.02, 9.70 | 10.21, 10.07 | bias |
-| bias_vbn_move (own) | vbn against ground at the chain over a race | at most 1 mV | 1.8 mV (missed) | 1.6 mV (missed) | 2.1 mV (missed) | bias_race |
-| reference_off_load (own) | open switch load on a line, schematic | at most 8 fF | 2.99 fF | 3.16 fF | 3.03 fF | ref_switch |
-| function_typical, function_corners | right decisions of 3 | at least 3 | 3 | 3 | 3 | function |
-| energy | supply energy of one detection slot, back to back | at most 25 pJ | 40.9 pJ (missed) | | | function |
-| drift_code (own) | largest move of the unprobed code between 1.62 V 85 C and 1.98 V 0 C | at most 1 code | 3 (missed) | 2 (missed) | 3 (missed) | drift |
-| drift_false_alarms, drift_misses (own) | unprobed alarms and 40 fF misses across the two states | 0 and 0 | 1 and 0 (missed) | 0 and 0 | 2 and 1 (missed) | drift |
-| drift_starved (own) | the bias cut to a third alarms, done after the edge | alarms | 26.3 ns | 27.1 ns | 26.5 ns | drift |
+| row | kind | limit | tt | ss_cold | ff_hot | view | bench |
+|---|---|---|---|---|---|---|---|
+| function_typical, function_corners | spec | at least 3 right decisions | 3 | 3 | 3 | extracted chain, controller in d_cosim | function |
+| energy | spec | at most 25 pJ at tt | 41.2 pJ (missed) | (27.1) | (59.9) | extracted chain | function |
+| resolution | spec | 4 to 10 fF/code | 7.23 | 7.03 | 7.53 | extracted chain | sweep |
+| range_minus, range_plus | spec | at least 1, at most 63 | 18, 46 | 18, 46 | 19, 46 | extracted chain, whole detector | sweep |
+| monotonic | spec | 0 reversals | 0 | 0 | 0 | extracted chain with its own latches | sweep |
+| dnl | spec | at most 0.7 code | 0.25 to 0.41 | 0.36 to 0.64 | 0.18 to 0.27 | extracted chain | detect |
+| inl | spec | at most 2 codes | 0.24 to 0.51 | 0.34 to 0.77 | 0.23 to 0.41 | extracted chain | detect |
+| alarm_40ff | spec | at least 3 sigma | 12.5 to 18.0 | 18.2 to 25.3 | 9.6 to 13.6 | extracted chain | detect |
+| quiet_12pct | spec | at least 3 sigma | 10.6 to 13.8 | 13.5 to 19.1 | 9.5 to 12.2 | extracted chain | detect |
+| jitter (printed, no row) | | estimate from .noise | 3.3 to 4.4 ps | 2.7 to 3.5 ps | 4.3 to 5.4 ps | extracted chain | detect |
+| startup | spec | at most 5 % | 0.10 % | 0.09 % | 0.11 % | schematic | startup |
+| model_agreement, threshold, band | spec | 1 code, 25 fF, 15 fF | not built | | | model | sweep |
+| logic_bench, logic_reset | spec | 0 | 0, 0 | | | RTL | logic |
+| flow_slack, flow_violations | spec | at least 0 ns, 0 | 0.145 ns, 0 | | | routed controller | flow |
+| chain_lsb | own | 20 to 30 ps | 22.96 | 23.43 | 24.84 | extracted chain | chain |
+| centre code of the chain alone (printed) | | 32 +/- 2 | 32 | 32 | 33 | extracted chain | chain |
+| done of the chain alone (printed) | | | 11.9 ns | 15.8 ns | 10.4 ns | extracted chain | chain |
+| stage_lsb | own | 20 to 30 ps | 22.72 | 22.52 | 25.96 | schematic | stage |
+| stage_lsb_spread | own | at most 0.12 | 0.092 | | | schematic, 30 samples | stage |
+| decision_offset | own | at most 0.06 LSB | 0.063 (missed) | | | schematic, 30 samples | stage |
+| receiver_trip | own | at most 10 mV | 6.32 mV | | | schematic, 30 samples | receiver |
+| bias_headroom | own | at least 50 mV | 146 | 95 | 164 | schematic | bias |
+| bias_unit_n, bias_unit_pd | own | 9.5 to 10.5 uA | 10.14, 9.92 | 10.02, 9.70 | 10.21, 10.07 | schematic | bias |
+| bias_vbn_move | own | at most 1 mV | 1.84 (missed) | 1.58 (missed) | 2.11 (missed) | extracted chain | bias_race |
+| reference_off_load | own | at most 8 fF | 2.99 | 3.16 | 3.03 | schematic | ref_switch |
+| detect_shift_error | own | at most 0.5 ps | 0.27 to 0.65 (missed) | 0.93 to 1.11 (missed) | 0.96 to 1.22 (missed) | extracted chain | detect |
+| latch_offset | own | at most 0.06 LSB | 0.050 to 0.074 (missed) | 0.077 to 0.121 (missed) | 0.034 to 0.047 | schematic latches, extracted LSB | detect |
+| detect_composition | own | at most 0.25 LSB | 0.011 to 0.030 | 0.041 to 0.050 | 0.033 to 0.042 | extracted chain | detect |
+| centre_code | own | 30 to 34 | 32 to 33 | 31 to 34 | 32 to 33 | extracted chain | detect |
+| sweep_composition | own | at most 0.25 LSB | 0.024 | 0.077 | 0.029 | extracted chain | sweep |
+| done_margin | own | at least 1 ns | 4.72 | 0.66 (missed) | 6.31 | extracted chain | sweep |
+| drift_code | own | at most 1 code | 2 (missed) | 2 (missed) | 3 (missed) | extracted chain | drift |
+| drift_false_alarms, drift_misses | own | 0 and 0 | 0 and 1 (missed) | 0 and 0 | 2 and 1 (missed) | extracted chain | drift |
+| drift_starved | own | alarms | alarms, done 26.4 ns | 27.2 ns | 26.6 ns | extracted chain | drift |
+| stored_false_alarms, stored_misses | own | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 | extracted chain | drift |
+| drawn_chain_lsb | own | 20 to 30 ps at tt | 22.95 ps | | | extracted chain | chain (drawn chain's configuration) |
+| drawn_chain_transitions | own | at most 0.25 LSB at tt | 0.235 LSB | | | extracted chain | transitions |
 
-The composed benches (sweep, detect, drift) run the chain once at a reference line state and shift its tap times to each other state's chain inputs from the front-end runs. The chain run fires the front end at that state and takes the receivers' own edges, and each receiver in the front-end runs carries its own chain input's measured load. With kit buffers in place of the receivers the composed skews had missed the whole detector's by about 2.5 ps from stage 0 on. The part of the shift error that is left grows along the chain with the race current's lift of each rail segment, which the capacitance-only extraction does not hold (notes on the chain times that do not shift rigidly with the input skew and on the extracted chain that did not shift rigidly).
-
-In an earlier whole run three of the first four ss_cold samples stopped, each on one or two latches of the latch search still resolving at capture; the search now reads such a latch by the side of half supply that it has reached. In a run of the shielded layout one ss_cold sample found no whole-detector operating point, which 1 Tohm from every node to ground (`rshunt=1e12`) mends.
-
-The function bench (reset, calibration, then three detections back to back: unprobed, 40 fF on L1, 40 fF on L2, with the controller through d_cosim) runs seven slots. A detection request held high on the edge that ends a slot chains the next detection into the next slot, so `det_req` held high gives one result a slot (doc/controller.rst). In the whole run it calibrated to b = 32 at every corner, read 32 unprobed, 38 with 40 fF on L1 and 26, 26 and 27 with 40 fF on L2 at tt, ss_cold and ff_hot, and made all three decisions right at each corner. A detection slot took 40.9 pJ at tt (27.4 pJ at ss_cold and 59.5 pJ at ff_hot, where the row does not apply; 36.5 pJ at tt in the earlier whole run on the schematic with wire estimates). The controller's d_cosim model has a 200 ps delay, which stands for its clock-to-output delay and lies above the 100 ps largest step, so that no step is cut back behind the co-simulator's time, and the bench sets trtol 3 where ngspice would lower it to 1 for the whole circuit once it holds XSPICE devices. Against trtol 1 on the extraction that kept every code and moved the energy by 0.09 % at tt, with about 0.6 of the time points (note on the time reversal and step count of the function bench).
-
-The energy row reads one detection slot of the back-to-back run: the middle detection's slot, which holds the race, one slot of bias and the previous detection's reset wave in place of its own (the reset wave that the return edge sends down the chain ends in the next slot), less the bench's own 10 uA reference branch. The first cut's 19.5 pJ was read over a slot that left out the end of the reset wave. No sizing of this element, tap buffer and latch meets both the energy and the matching rows: the sizings tried and their figures are in the note on energy per detection, and the row stands in the pending list. This revision must not be released until the energy is met.
-
-The step check compared the chain at tt against a 1 ps step (scratch decks of the chain bench's own netlist, schematic, outside CI; `make bench-chain_step` runs the same comparison). With reltol 1e-4, which the chain bench now sets, the LSB moved by -0.01 % and the skews at stages 0 to 56, which time the code transitions, by at most 0.94 % of an LSB (1.6 % at stage 64); the default tolerance had left them up to 18 % off. The composed benches keep the configuration's tolerance and a 10 ps largest step, which moved the skews by up to 4.4 % of an LSB at stage 32 and 12.7 % at stage 64, because reltol 1e-4 would cost their chain runs about 2.6 times the time. That stays open (note on the code transition moving with the largest step). The transitions bench's own step check (`signoff sim signoff/vernier_chain.toml transitions_step`, by hand, on the extraction of the layout before the shield) moved the transition at stage 18 by 0.003 LSB against every run at a 1 ps step, and the function bench's trtol 3 kept every code against trtol 1 (notes on the code transitions of the extracted chain and on the function bench's step count).
-
-`make jitter-check` ran 16 fast elements with seeded noise currents sized from .noise, on the schematic in the previous session: the estimate was 0.706 ps and the transient gave 0.845 ps, a ratio of 1.20, so the estimate held within 30 % for the white part. The flicker part is integrated from 1 Hz, which assumes the once-a-second recalibration that the controller does not do yet.
-
-Crossed corners were run once outside CI with `signoff sim` (`--at vdd=... --at temp=...` on the locked corners, and a scratch configuration with tt at resistors and capacitors high and low). Before the chain's rails were strapped, the chain bench read an LSB of 21.4 ps and code 34 at ss with 1.98 V and 85 C, 21.2 ps and code 32 at ff with 1.62 V and 0 C, and 22.1 ps and code 32 at tt with resistors and capacitors at either end. The reference switch's off load stayed between 2.8 and 3.1 fF. The bias and start-up benches held every row there too (headroom at least 131 mV, unit currents 9.78 to 10.03 uA, start-up error at most 0.11 %, on the first revision 2 unit). With the chain's rails strapped at every segment, the sweep bench then read 6.28 fF per code, end codes 17 and 49, code 33 unprobed and a composition error of 0.20 LSB at ss with 1.98 V and 85 C, and 6.82 fF per code, 17 and 46, code 32 and 0.21 LSB at ff with 1.62 V and 0 C. The bias race bench read 2.1 and 1.4 mV there, over its 1 mV as at the locked corners. Nothing else failed, but code 34 in the chain bench is at the edge of the centre's 32 +/- 2. On the shielded layout's extraction the chain bench read an LSB of 22.28 ps, code 34 and done 11.65 ns at ss with 1.98 V and 85 C, and 22.03 ps, code 32 and done 12.24 ns at ff with 1.62 V and 0 C (`signoff sim` with `--at`, outside CI). The resistor and capacitor ends were not run again on the extraction, whose chain holds no kit resistor or capacitor. The detect and function benches were not run at crossed corners.
-
-### Drift
-
-The drift bench (`benches/drift.py`) composes each supply and temperature state in its own runs, calibrates at 1.62 V and 85 C and detects at 1.98 V and 0 C and the reverse, at +12 % and -12 % imbalance with and without 40 fF probes, and applies the controller's rule to the codes, with `done` judged at the capture 18 ns after the test edge. In the whole run, on the extraction, the unprobed code moved 3, 2 and 3 codes at tt, ss_cold and ff_hot against 1, with 1, 0 and 2 false alarms and one miss at ff_hot (the 40 fF probe on L1 at +12 %, calibrated hot and detected cold). With the bias cut to a third, done came 26.3 to 27.1 ns after the edge and every corner alarmed. The LSB follows the supply and the temperature while the line delay per fF does not, and the chain's own centre moves between the two states. Reading the line at a supply-scaled trip did not help in 21 receivers, and a finer resolution would make the drift larger in codes (notes on the resolution moving with supply and temperature and on the chain's centre).
-
-### Drawn chain
-
-The chain, with its initial delay, latches, `done` gate and vbn decoupling, is drawn by `layout/vernier_chain.py` as a row of 78 columns of 25 um (12 of the initial delay, then the dummy stages and the 64 stages) with the decoupling banks above it. The chain wires run on met4 with a vdd shield halfway between them, so that neither chain's delays follow the other's timing, the latch output track passes under the slow element's drop below a vss plate, and both input pins are equal stubs beside their first elements. The fast and slow nodes are loaded alike within 0.16 fF. `signoff run signoff/vernier_chain.toml` passes DRC, LVS (2,618 devices and 70 ports), extraction (capacitance only) and the planted layout fault, and its own rows read the extracted chain's LSB at tt (22.95 ps) and check three code transitions that the detect bench's method predicts against the extracted chain's own latches (at most 0.235 LSB from the prediction to the far end of a 0.23 LSB bracket, at stages 18, 33 and 45; note on the code transitions of the extracted chain).
-
-Magic writes each starve unit and finger as a transistor of its own, and ngspice holds about 0.85 MB for each, so a run of the raw extraction held 5.3 GB. `make extracted` merges the parallel transistors into instances with `m` and `mult` (the kit scales mismatch by 1/sqrt(mult)), keeps every capacitor, and both configurations name that netlist with the cell's `extracted` key, which sign-off matches against the schematic. The detector's configuration simulates it wherever the chain appears.
-
-Before the shield, the extraction did not shift rigidly with the input skew: the two chains coupled 0.4 fF a node to each other, and the latch output coupled 0.375 fF onto the slow node, so the sweep's composition error read 0.26 to 0.31 LSB and the function bench at ss_cold ran into the co-simulation's time reversal. The notes on the extracted chain that did not shift rigidly, on the whole run of the extraction and on the function bench's time reversal give the figures. The extracted chain is about 13 % slower than the schematic with its former wire estimates (110 ps a fast element at tt), mostly from the element's switched node and the 25 um stage pitch, which is twice the planned one (note on the drawn chain's wire load). The detect bench's latch search and the stage bench take the element, tap buffer and latch from the cells' schematics, since the extraction is flat. `doc/vernier_chain_layout.png` shows the last delay column, the first stages and the start of a decoupling bank, drawn by `layout/render.py`.
-
-## Cost
-
-The whole `make test` of this revision in a fresh clone with an empty HOME (`.ci/run`, 8 cores) took 55 minutes and 265 CPU-minutes by the shell's own count (261 user, 4 system), against the 200 CPU-minutes that a 2-core CI machine can afford. The table sums each bench's runs from the start and end times of their run folders in that run; every run is one single-threaded ngspice at a time, and up to eight ran side by side, so the minutes hold some waiting on a shared core.
-
-| bench | runs | minutes |
-|---|---|---|
-| detect | 18 | 114 |
-| function | 3 | 60 |
-| drift | 3 | 27 |
-| sweep | 3 | 17 |
-| chain (and its planted fault) | 3 + 4 | 10 + 11 |
-| transitions (drawn chain's configuration) | 1 | 11 |
-| stage | 33 | 8 |
-| bias_race | 3 | 6 |
-| chain (drawn chain's row), DRC, LVS and its layout fault | 4 | 5 |
-| flow | 1 | 3 |
-| logic, bias, startup, ref_switch | 10 | under 1 |
-
-A detect sample takes about 6.3 minutes on the extraction, about two each for the chain run, the latch search and the whole-detector check. A function corner takes 15 to 21 minutes, within the 25-minute cap of one run, since the co-simulation's delay and trtol were set (note on the time reversal and step count of the function bench). make test is still over its budget, which stands in the pending list (cpu_budget).
+The energy row applies at tt only; the figures at the other corners are printed for reference. Every missed row stands in `signoff/pending` with its best figure and its recorded attempts. The design failures behind the missed rows and the history of the figures are in doc/notes: energy per detection (revision 2), the decision offset, the bias race, the shift error of the composed chain, the resolution and the centre moving with supply and temperature (drift), the done margin at ss_cold, and the centre code over mismatch, which the receiver's longer input nfet now holds within 31 to 34. The composed benches (sweep, detect, drift) run the chain once at a reference line state and shift its tap times to each state's chain inputs from front-end runs, and each checks itself against whole-detector states of its own (the composition rows). The monotonic row counts reversals of the front end's skew at every sweep point and of the drawn chain's own latches raced across the transition nearest the unprobed code in steps of at most 0.1 LSB (note on code reversals on the sweep bench). The function bench runs reset, calibration and three detections back to back (unprobed, 40 fF on L1, 40 fF on L2) with the controller in d_cosim (notes on the function bench's time reversal and fired slots). The crossed corners were run by hand outside CI (note on the crossed corners).
 
 ## Use
 
-`make` runs the function bench at typical through `signoff sim`. `make test` runs the tests: the pytest cases of the measurement code, the controller's co-simulation check, then draws the chain and writes its simulated netlist (`make extracted`: the layout script, `signoff extract`, and the merge of Magic's parallel transistors), then `signoff run` whole on each configuration in `signoff/`, then prints `signoff/pending`. Other corners and benches run with `make bench-NAME CORNER=ss_cold`. Three benches are run by hand and recorded here, not in CI: `make bench-chain_step` (the step check of the chain against a 1 ps step), `signoff sim signoff/vernier_chain.toml transitions_step --corner tt --samples 0` (the same for a code transition of the extracted chain) and `make jitter-check` (a seeded transient-noise run of 16 fast elements against the .noise estimate).
+| command | what it does |
+|---|---|
+| `make` | draws the chain, extracts it and merges its parallel transistors if needed, then runs the function bench at typical through `signoff sim` (about 20 CPU-minutes on an idle machine; 47 minutes from a fresh clone on a loaded one) |
+| `make test` | the pytest cases of the measurement code, the controller's co-simulation check, the drawn chain and its simulated netlist, then `signoff run` whole on each configuration in `signoff/`, then `signoff/pending` |
+
+`make` exits non-zero while a row of the function bench is missed (energy, in the pending list), after printing every row. Other benches and corners run with `make bench-NAME CORNER=ss_cold`, and the detect bench on another mismatch draw with `make detect-seed SEED=3 CORNER=ss_cold`. Three benches are run by hand and recorded in the notes, not in CI: `make bench-chain_step` (the chain against a 1 ps step), `signoff sim signoff/vernier_chain.toml transitions_step --corner tt --samples 0` (a code transition of the extracted chain against a 1 ps step) and `make jitter-check` (a seeded transient-noise run of 16 fast elements against the .noise estimate; on the schematic the estimate was 0.706 ps and the transient 0.845 ps, so the estimate held within 30 % for the white part).
 
 The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`), with ngspice 45, Icarus Verilog 13, Verilator, Magic and netgen from `/usr/local/bin`, and a Python with the klayout module (`$PYTHON_EXE`) for the layout script. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which is printed at the end of `make test`.
 
-## Layout of the repository
+## Cost
+
+The whole `make test` above took 72 minutes on 8 cores and 460 CPU-minutes by the shell's own count (454 user, 6 system), against the 200 CPU-minutes that a 2-core CI machine can afford. That stands in the pending list (cpu_budget). Every run is one single-threaded ngspice at a time, and eight ran side by side for most of the hour, which slows each run about twofold in CPU time too (memory bandwidth). The table sums each bench's runs from the first and last file times of their run folders in that run, so the minutes hold that contention.
+
+| bench | runs | one run holds | longest run (min) | minutes | limit (min) |
+|---|---|---|---|---|---|
+| detect | 18 (6 samples at 3 corners) | chain run, front end, latch search, whole detector, noise | 17.5 | 204 | 40 |
+| function | 3 | seven slots of the whole detector with the controller | 41.6 | 112 | 90 |
+| sweep | 3 | chain run, front end, 5 or 6 stepped races, whole detector at two points | 26.9 | 70 | 60 |
+| drift | 3 | chain and front end in each of two states, starved chain | 11.0 | 33 | 35 |
+| chain | 3 | the chain alone over one slot | 5.4 | 16 | 15 |
+| stage | 33 (30 samples at tt, 3 corners) | one stage between its neighbours | 0.5 | 12 | 5 |
+| bias_race | 3 | the whole chain and both drivers firing | 2.9 | 7 | 10 |
+| flow | 1 | the controller through the stock OpenROAD flow | 6.6 | 7 | 20 |
+| planted circuit fault | 3 | the chain bench on a patched copy | | 6 | |
+| logic, bias, startup, ref_switch, receiver | 41 | | under 1 | 1 | 5 to 10 |
+| drawn chain's configuration | DRC, LVS, extraction, chain, transitions, layout fault | | 15.5 (transitions) | 23 | 15 to 35 |
+
+Each bench's limit is at least three times its longest run on an otherwise idle core, which is about half the loaded figure above. Under this load the function runs (39 to 42 minutes) and the sweep at ss_cold (27 minutes) passed the 25 minutes that one run may take, and detect took 11 minutes a sample against the 3.3 that the plan allows. These stand in the pending list with the CPU budget.
+
+## Drawn chain
+
+The chain, with its initial delay, latches, `done` gate and vbn decoupling, is drawn by `layout/vernier_chain.py` as a row of 78 columns of 25 um (12 of the initial delay, then the dummy stages and the 64 stages) with the decoupling banks above it. The chain wires run on met4 with a vdd shield halfway between them, so that neither chain's delays follow the other's timing. The latch output track passes under the slow element's drop below a vss plate, and both input pins are equal stubs beside their first elements. The fast and slow nodes are loaded alike within 0.16 fF. `doc/vernier_chain_layout.png` shows the last delay column, the first stages and the start of a decoupling bank, drawn by `layout/render.py`.
+
+`signoff run signoff/vernier_chain.toml` runs DRC, LVS, the extraction (capacitance only), the planted layout fault and the chain's own rows. Magic writes each starve unit and finger as a transistor of its own, which held 5.3 GB in one ngspice, so `make extracted` merges the parallel transistors into instances with `m` and `mult` (the kit scales mismatch by 1/sqrt(mult)) and keeps every capacitor. Both configurations name that netlist with the cell's `extracted` key, and every bench that holds the chain simulates it. The detect bench's latch search and the stage bench take the element, tap buffer and latch from the cells' schematics, since the extraction is flat, and the transitions row checks three predicted code transitions on the extracted chain's own latches.
+
+The notes hold the drawn chain's history: the coupling between the unshielded chains and the latch output (note on the extracted chain that did not shift rigidly), the wire load of the 25 um pitch (note on the drawn chain's wire load), the memory of the raw extraction and the transitions bench.
+
+## Repository
 
 | folder | content |
 |---|---|
@@ -104,7 +108,7 @@ The project needs `signoff`, the sign-off tool installed on this machine (`signo
 | layout/ | the klayout.db script that draws the chain (`make layout`) and the script that renders its picture |
 | rtl/ | the calibration controller and its co-simulation wrapper |
 | benches/ | ngspice decks, the shared bench fixture, and the command benches that fill deck templates and compose their figures |
-| pukeko/ | measurement code (codes, composition, resolution, DNL and INL, margins, the controller's alarm rule, jitter, ngspice logs) and the merge of the extraction's parallel transistors |
+| pukeko/ | measurement code (codes, composition, resolution, DNL and INL, margins, the controller's alarm rule and stored offset, code reversals, jitter, ngspice logs), the chain's idle levels for a failed operating point, and the merge of the extraction's parallel transistors |
 | tests/ | pytest cases, controller benches, planted faults |
 | signoff/ | the detector's and the drawn chain's configurations, the locked limits and the pending list |
 | doc/ | controller, design review, notes on design failures |
