@@ -74,7 +74,7 @@ The project needs `signoff`, the sign-off tool installed on this machine (`signo
 
 ## Cost
 
-The whole `make test` above took 72 minutes on 8 cores and 460 CPU-minutes by the shell's own count (454 user, 6 system), against the 200 CPU-minutes that a 2-core CI machine can afford. That stands in the pending list (cpu_budget). Every run is one single-threaded ngspice at a time, and eight ran side by side for most of the hour, which slows each run about twofold in CPU time too (memory bandwidth). The table sums each bench's runs from the first and last file times of their run folders in that run, so the minutes hold that contention.
+The whole `make test` above took 72 minutes on 8 cores and 460 CPU-minutes by the shell's own count (454 user, 6 system) up to the detector's configuration, and the drawn chain's configuration, which make did not reach, took 18 minutes and 23 CPU-minutes more. The 483 CPU-minutes are well over the 200 that a 2-core CI machine can afford, and the budget stands in the pending list (cpu_budget). Every run is one single-threaded ngspice at a time, and eight ran side by side for most of the hour, which slows each run about twofold in CPU time too (memory bandwidth). The table sums each bench's runs from the first and last file times of their run folders in that run, so the minutes hold that contention.
 
 | bench | runs | one run holds | longest run (min) | minutes | limit (min) |
 |---|---|---|---|---|---|
