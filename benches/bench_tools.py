@@ -1,4 +1,5 @@
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -100,6 +101,12 @@ def part_includes(netlist):
 def check_log(name, text):
     if bad := spicelog.errors(text):
         raise BenchError(f"{name}.log: {bad[0][:160]}")
+
+
+def cpu_seconds():
+    """CPU time of every finished child process so far (s)."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
 def run_decks(folder, decks, parallel=1):

@@ -5,7 +5,6 @@ import numpy as np
 import composition as cp
 from bench_tools import BenchError, Session, seconds, states
 from pukeko import codes, monotonic, spicelog
-from transitions import pulse_fields
 
 STAGES = codes.STAGES
 
@@ -91,7 +90,7 @@ def run_races(bench, chain, last, skews, lsb, name, largest=cp.LARGEST_STEP, ref
     Returns the source skews, measured skews, codes and tap skews in the order they ran.
     """
     text = opening_deck(bench, idle)
-    pulses = {source: [f"{bench['vdd']:g}" if field == "{vdd}" else field for field in pulse_fields(text, source)]
+    pulses = {source: [f"{bench['vdd']:g}" if field == "{vdd}" else field for field in cp.pulse_fields(text, source)]
               for source in ("vfast", "vslow")}
     session = Session(bench["dir"], name, text)
     records = []
@@ -126,7 +125,7 @@ def run_races(bench, chain, last, skews, lsb, name, largest=cp.LARGEST_STEP, ref
         session.abort()
         raise
     session.close()
-    return [np.array([record[index] for record in records]) if index != 2 else [record[2] for record in records]
-            for index in range(4)]
+    sources, measured, found, taps = zip(*records)
+    return np.array(sources), np.array(measured), list(found), np.array(taps)
 
 

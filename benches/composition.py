@@ -37,6 +37,13 @@ BIAS_CURRENT = 10e-6  # into the bias mirror
 
 PROBE = 40e-15
 
+# SLOT TIMING
+# The test edge rises 2 ns after the slot opens, and q and done are captured on the clock edge
+# 20 ns after the opening, so done must be high 18 ns after the edge starts to rise.
+EDGE_AFTER_OPENING = 2e-9
+CAPTURE_AFTER_OPENING = 20e-9
+CAPTURE_AFTER_EDGE = CAPTURE_AFTER_OPENING - EDGE_AFTER_OPENING
+
 # LINE CHANGES
 # Each change of a line state against its imbalanced lines alone
 CHANGES = {
@@ -110,21 +117,27 @@ def no_operating_point(log):
     return bool(re.search(r"(?mi)^warning: source stepping failed|^note: transient op started", log))
 
 
-def run_chain_decks(folder, makers):
-    """run_decks for {name: make(idle) -> deck text} of decks that hold the chain.
+def idle_on_failure(folder, name, run):
+    """run(idle) from 0 V, and once more from the chain's idle levels if its log at folder/name.log
+    shows that no operating point was found.
 
     Started from the chain's idle levels, a transient took about twice as long as from 0 V, so a
-    deck starts from them only after Newton from 0 V, gmin and source stepping have all failed.
+    run starts from them only after Newton from 0 V, gmin and source stepping have all failed.
     """
+    try:
+        return run(False)
+    except BenchError:
+        if not no_operating_point((folder / f"{name}.log").read_text(errors="replace")):
+            raise
+    print(f"# {name}: no operating point from 0 V, run again from the chain's idle levels", flush=True)
+    return run(True)
+
+
+def run_chain_decks(folder, makers):
+    """run_decks for {name: make(idle) -> deck text} of decks that hold the chain."""
     logs = {}
     for name, make in makers.items():
-        try:
-            logs |= run_decks(folder, {name: make(False)})
-        except BenchError:
-            if not no_operating_point((folder / f"{name}.log").read_text(errors="replace")):
-                raise
-            print(f"# {name}: no operating point from 0 V, run again from the chain's idle levels", flush=True)
-            logs |= run_decks(folder, {name: make(True)})
+        logs |= idle_on_failure(folder, name, lambda idle: run_decks(folder, {name: make(idle)}))
     return logs
 
 
@@ -203,6 +216,22 @@ def read_chain(log, name, vdd):
 
 
 # WHOLE DETECTOR
+
+def pulse_fields(text, source):
+    """The fields of a pulse source in a filled deck, with vdd written as a number by the caller."""
+    found = re.findall(rf"(?m)^{source}\s+\S+\s+\S+\s+pulse\(([^)]*)\)", text)
+    if len(found) != 1:
+        raise BenchError(f"the chain deck has {len(found)} pulse sources named {source}")
+    fields = found[0].split()
+    if len(fields) != 7:
+        raise BenchError(f"{source} has {len(fields)} pulse fields, 7 expected")
+    return fields
+
+
+def done_after_edge(front, duration):
+    """Time from the start of the test edge to done (s), for chain inputs at front = (fin, sin)."""
+    return max(front) - EDGE_AT + duration
+
 
 def chain_duration(run):
     """Time from the later chain input to done (s)."""

@@ -1,11 +1,10 @@
 import os
 import re
-import resource
 
 import numpy as np
 
 import composition as cp
-from bench_tools import BenchError, deck, fill, print_figures, run_bench, run_decks, settings
+from bench_tools import BenchError, cpu_seconds, deck, fill, print_figures, run_bench, run_decks, settings
 from pukeko import alarm, compose
 
 # SUPPLY AND TEMPERATURE STATES
@@ -27,14 +26,6 @@ LABELS = {"base": "b", "ref1": "c1", "ref2": "c2"}
 STARVED_AT = "cold"
 STARVED_BIAS = cp.BIAS_CURRENT / 3
 STARVED_STOP = 60e-9  # after the front end's stop, well past the starved chain's done
-
-# SLOT TIMING
-# The test edge rises 2 ns after the slot opens, and q and done are captured on the clock edge
-# 20 ns after the opening, so done must be high 18 ns after the edge starts to rise.
-EDGE_AFTER_OPENING = 2e-9
-CAPTURE_AFTER_OPENING = 20e-9
-CAPTURE_AFTER_EDGE = CAPTURE_AFTER_OPENING - EDGE_AFTER_OPENING
-
 
 def line_states():
     return {f"{imbalance}_{change}": cp.LineState(imbalance=value, **CHANGES[change])
@@ -67,13 +58,12 @@ def check_condition(log, name, bench, analyses):
 
 def run(bench, name, text, analyses):
     """Run one deck, or a chain deck given as make(idle) -> text, and check its condition."""
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    used = cpu_seconds()
     if callable(text):
         log = cp.run_chain_decks(bench["dir"], {name: text})[name]
     else:
         log = run_decks(bench["dir"], {name: text})[name]
-    done = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = done.ru_utime + done.ru_stime - used.ru_utime - used.ru_stime
+    cpu = cpu_seconds() - used
     print(f"# {name} took {cpu:.0f} s of CPU", flush=True)
     check_condition(log, name, bench, analyses)
     return log, cpu
@@ -96,11 +86,6 @@ def simulate(bench, wanted, bias=cp.BIAS_CURRENT, stop=cp.CHAIN_STOP, loads=None
 
 # SLOTS
 
-def done_after_edge(front, duration):
-    """Time from the start of the test edge to done (s), for chain inputs at front = (fin, sin)."""
-    return max(front) - cp.EDGE_AT + duration
-
-
 def slots(reference, front):
     """Code and done at capture of each line state, with no decision offsets.
 
@@ -108,7 +93,7 @@ def slots(reference, front):
     """
     levels = compose.transitions(reference, np.zeros(cp.STAGES))
     duration = cp.chain_duration(reference)
-    return {name: alarm.Slot(compose.code(levels, *pair), done_after_edge(pair, duration) <= CAPTURE_AFTER_EDGE)
+    return {name: alarm.Slot(compose.code(levels, *pair), cp.done_after_edge(pair, duration) <= cp.CAPTURE_AFTER_EDGE)
             for name, pair in front.items()}
 
 
@@ -153,10 +138,9 @@ def judge_stored(found):
             stored_ff = alarm.offset_ff(stored, ref1.code, ref2.code)
             results, words = {}, []
             for probe in ("", "probe1", "probe2"):
-                slots = calibration_slots(found[powered_at], imbalance, probe)
-                results[probe or "base"] = alarm.powers_up_alarmed(stored_ff, *slots)
-                powered = alarm.calibrate(*slots)
-                offset = f"{alarm.offset_ff(powered, slots[1].code, slots[2].code):+.1f} fF" if powered.valid else "failed"
+                powered = alarm.power_up_offset(*calibration_slots(found[powered_at], imbalance, probe))
+                results[probe or "base"] = alarm.stored_alarm(stored_ff, powered)
+                offset = "failed" if powered is None else f"{powered:+.1f} fF"
                 words.append(f"{probe or 'base'} {offset} {'alarm' if results[probe or 'base'] else 'quiet'}")
             false_alarms += results["base"]
             misses += (not results["probe1"]) + (not results["probe2"])
@@ -187,7 +171,7 @@ def main():
     starved, _, starved_front, used = simulate(starved_bench, unprobed, STARVED_BIAS, STARVED_STOP, runs[STARVED_AT][1])
     starved_slots = slots(starved, starved_front)
     cpu += used
-    starved_done = max(done_after_edge(pair, cp.chain_duration(starved)) for pair in starved_front.values())
+    starved_done = max(cp.done_after_edge(pair, cp.chain_duration(starved)) for pair in starved_front.values())
     starved_alarms = all(alarm.alarms(calibration_of(found[STARVED_AT], name.partition("_")[0]), slot)
                          for name, slot in starved_slots.items())
 
@@ -201,11 +185,11 @@ def main():
     for condition, (reference, loads, front) in runs.items():
         vdd, temperature = CONDITIONS[condition]
         duration = cp.chain_duration(reference)
-        latest = max(done_after_edge(pair, duration) for pair in front.values())
+        latest = max(cp.done_after_edge(pair, duration) for pair in front.values())
         print(f"# {condition}: {vdd:g} V, {temperature:g} C, chain input loads {loads[0] * 1e15:.2f} and {loads[1] * 1e15:.2f} fF, "
               f"LSB {np.mean(compose.stage_lsbs(reference)) * 1e12:.2f} ps, done {latest * 1e9:.2f} ns after the edge")
     print(f"# starved at {STARVED_AT}, bias {STARVED_BIAS * 1e6:.2f} uA: done {starved_done * 1e9:.2f} ns after the edge, "
-          f"captured at {CAPTURE_AFTER_EDGE * 1e9:g} ns; codes "
+          f"captured at {cp.CAPTURE_AFTER_EDGE * 1e9:g} ns; codes "
           + ", ".join(f"{name} {slot.code}" for name, slot in starved_slots.items()))
     figures = {"code_drift": drift, "false_alarms": false_alarms, "misses": misses,
                "stored_false_alarms": stored_false_alarms, "stored_misses": stored_misses, "starved_alarm": int(starved_alarms),

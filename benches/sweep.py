@@ -1,12 +1,10 @@
 import os
-import resource
 
 import numpy as np
 
 import chain_steps
 import composition as cp
-from bench_tools import BenchError, print_figures, run_bench, run_decks, settings
-from drift import CAPTURE_AFTER_EDGE, done_after_edge
+from bench_tools import BenchError, cpu_seconds, print_figures, run_bench, run_decks, settings
 from pukeko import compose, monotonic, sweep
 
 STEP_FF = 5
@@ -27,11 +25,6 @@ def probe_states():
     return found
 
 
-def cpu_seconds():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
-
-
 def line_skews(front, points, line):
     """Chain input skews fin - sin by probe capacitance (fF) on one line, from 0 fF."""
     sign = 1 if line == 1 else -1
@@ -46,13 +39,8 @@ def step_chain(bench, chain, levels, lsb, centre_skew, centre_code, largest=cp.L
     if refine:
         skews = chain_steps.source_skews(levels[stage - 1], lsb)
     started = cpu_seconds()
-    try:
-        source, measured, found, taps = chain_steps.run_races(bench, chain, last, skews, lsb, name, largest, refine)
-    except BenchError:
-        if not cp.no_operating_point((bench["dir"] / f"{name}.log").read_text(errors="replace")):
-            raise
-        print(f"# {name}: no operating point from 0 V, raced again from the chain's idle levels", flush=True)
-        source, measured, found, taps = chain_steps.run_races(bench, chain, last, skews, lsb, name, largest, refine, True)
+    source, measured, found, taps = cp.idle_on_failure(
+        bench["dir"], name, lambda idle: chain_steps.run_races(bench, chain, last, skews, lsb, name, largest, refine, idle))
     return {"stage": stage, "last": last, "source": source, "measured": measured, "codes": found,
             "taps": taps, "cpu": cpu_seconds() - started, "predicted": levels[stage - 1]}
 
@@ -95,9 +83,9 @@ def main():
 
     # DONE MARGIN
     duration = cp.chain_duration(chain)
-    done = {name: done_after_edge(front[name], duration) for name in SLOWEST}
+    done = {name: cp.done_after_edge(front[name], duration) for name in SLOWEST}
     for name, moment in done.items():
-        print(f"# {name}: done {moment * 1e9:.2f} ns after the edge, captured at {CAPTURE_AFTER_EDGE * 1e9:g} ns")
+        print(f"# {name}: done {moment * 1e9:.2f} ns after the edge, captured at {cp.CAPTURE_AFTER_EDGE * 1e9:g} ns")
 
     # FRONT-END SKEWS
     skew_reversals = 0
@@ -113,7 +101,7 @@ def main():
                                       "composition_error_lsb": error_lsb, "lsb_ps": lsb * 1e12,
                                       "code_reversals": skew_reversals + chain_reversals,
                                       "skew_reversals": skew_reversals, "chain_reversals": chain_reversals,
-                                      "done_margin_ns": (CAPTURE_AFTER_EDGE - max(done.values())) * 1e9}
+                                      "done_margin_ns": (cp.CAPTURE_AFTER_EDGE - max(done.values())) * 1e9}
     print(f"# chain input loads {loads[0] * 1e15:.2f} and {loads[1] * 1e15:.2f} fF; composed end codes {found[-100]} and {found[100]}")
     print_figures(figures)
     for cap, code in sorted(found.items()):

@@ -7,9 +7,9 @@ import numpy as np
 
 import chain_steps
 import composition as cp
-from bench_tools import BenchError, print_figures, run_bench, settings
+from bench_tools import BenchError, cpu_seconds, print_figures, run_bench, settings
 from pukeko import compose
-from sweep import cpu_seconds, step_chain
+from sweep import step_chain
 
 FINE_STEP = 1e-12
 

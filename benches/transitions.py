@@ -1,6 +1,5 @@
 import os
 import re
-import resource
 import sys
 import time
 
@@ -8,7 +7,7 @@ import numpy as np
 
 import composition as cp
 import detect
-from bench_tools import ROOT, BenchError, deck, fill, print_figures, run_bench, run_decks, seconds, Session, settings, states
+from bench_tools import ROOT, BenchError, cpu_seconds, deck, fill, print_figures, run_bench, run_decks, seconds, Session, settings, states
 from pukeko import codes, compose, linearity, search, spicelog
 
 STAGES = codes.STAGES
@@ -57,23 +56,7 @@ def bench_netlist(bench):
     return bench | {"netlist": path}
 
 
-def cpu_seconds():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return used.ru_utime + used.ru_stime
-
-
 # RACES
-
-def pulse_fields(text, source):
-    """The fields of a pulse source in a filled deck, with vdd written as a number by the caller."""
-    found = re.findall(rf"(?m)^{source}\s+\S+\s+\S+\s+pulse\(([^)]*)\)", text)
-    if len(found) != 1:
-        raise BenchError(f"the chain deck has {len(found)} pulse sources named {source}")
-    fields = found[0].split()
-    if len(fields) != 7:
-        raise BenchError(f"{source} has {len(fields)} pulse fields, 7 expected")
-    return fields
-
 
 def source_delays(skew):
     """Fast and slow source delays (s) of the chain deck for a source skew, as composition sets them."""
@@ -98,7 +81,7 @@ class Races:
         self.session, self.reference, self.vdd, self.lsb, self.largest_step = session, reference, vdd, lsb, largest_step
         self.pulses = {}
         for source in ("vfast", "vslow"):
-            fields = pulse_fields(chain_text, source)
+            fields = cp.pulse_fields(chain_text, source)
             self.pulses[source] = [f"{vdd:g}" if field == "{vdd}" else field for field in fields]
         fast_at, slow_at = (float(self.pulses[source][2]) for source in ("vfast", "vslow"))
         self.reference_at = (fast_at, slow_at)

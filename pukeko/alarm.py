@@ -53,9 +53,17 @@ def offset_ff(calibration, c1, c2):
     return REFERENCES_FF * (calibration.b - CENTRE) / (c1 - c2)
 
 
+def power_up_offset(base, ref1, ref2):
+    """Offset in fF of a power-up calibration, or None when it fails."""
+    calibration = calibrate(base, ref1, ref2)
+    return offset_ff(calibration, ref1.code, ref2.code) if calibration.valid else None
+
+
+def stored_alarm(stored_ff, powered_ff):
+    """True when the power-up calibration failed (None) or moved the offset more than S from the stored one."""
+    return powered_ff is None or abs(powered_ff - stored_ff) > STORED_TOLERANCE_FF
+
+
 def powers_up_alarmed(stored_ff, base, ref1, ref2):
     """True when a power-up calibration fails or moves the offset more than S from the stored one."""
-    calibration = calibrate(base, ref1, ref2)
-    if not calibration.valid:
-        return True
-    return abs(offset_ff(calibration, ref1.code, ref2.code) - stored_ff) > STORED_TOLERANCE_FF
+    return stored_alarm(stored_ff, power_up_offset(base, ref1, ref2))

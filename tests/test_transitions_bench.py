@@ -138,7 +138,7 @@ def chain_text(tmp_path):
 
 def test_race_commands_fill_from_the_chain_deck(tmp_path):
     text = chain_text(tmp_path)
-    assert transitions.pulse_fields(text, "vfast") == ["0", "{vdd}", "5e-10", "100p", "100p", "40n", "80n"]
+    assert transitions.cp.pulse_fields(text, "vfast") == ["0", "{vdd}", "5e-10", "100p", "100p", "40n", "80n"]
     races = transitions.Races(None, text, reference_run(), 1.8, 23e-12)
     assert races.pairs == [(pytest.approx(0.632e-9 - 0.465e-9), pytest.approx(0.2e-9))]
     lines, capture = races.commands(18, -0.1e-9, "race3")
@@ -189,7 +189,7 @@ def test_offsets_and_misses():
 def test_a_chain_deck_without_one_pulse_source_fails(tmp_path):
     text = chain_text(tmp_path)
     with pytest.raises(bench_tools.BenchError, match="0 pulse sources"):
-        transitions.pulse_fields(text.replace("vfast fast_s", "vquick fast_s"), "vfast")
+        transitions.cp.pulse_fields(text.replace("vfast fast_s", "vquick fast_s"), "vfast")
 
 
 def test_netlist_gets_the_front_end_schematics_it_lacks(tmp_path):

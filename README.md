@@ -68,7 +68,7 @@ The energy row applies at tt only; the figures at the other corners are printed 
 | `make` | draws the chain, extracts it and merges its parallel transistors if needed, then runs the function bench at typical through `signoff sim` (about 20 CPU-minutes on an idle machine; 47 minutes from a fresh clone on a loaded one) |
 | `make test` | the pytest cases of the measurement code, the controller's co-simulation check, the drawn chain and its simulated netlist, then `signoff run` whole on each configuration in `signoff/`, then `signoff/pending` |
 
-`make` exits non-zero while a row of the function bench is missed (energy, in the pending list), after printing every row. Other benches and corners run with `make bench-NAME CORNER=ss_cold`, and the detect bench on another mismatch draw with `make detect-seed SEED=3 CORNER=ss_cold`. Three benches are run by hand and recorded in the notes, not in CI: `make bench-chain_step` (the chain against a 1 ps step), `signoff sim signoff/vernier_chain.toml transitions_step --corner tt --samples 0` (a code transition of the extracted chain against a 1 ps step) and `make jitter-check` (a seeded transient-noise run of 16 fast elements against the .noise estimate; on the schematic the estimate was 0.706 ps and the transient 0.845 ps, so the estimate held within 30 % for the white part).
+`make` exits non-zero while a row of the function bench is missed (energy, in the pending list), after printing every row. Other benches and corners run with `make bench-NAME CORNER=ss_cold`, and the detect bench on another mismatch draw with `make detect-seed SEED=3 CORNER=ss_cold`. Three benches are run by hand and recorded in the notes, not in CI: `make bench-chain_step` (the chain against a 1 ps step), `signoff sim signoff/vernier_chain.toml transitions_step --corner tt --samples 0` (a code transition of the extracted chain against a 1 ps step) and `make jitter-check` (a seeded transient-noise run of 16 fast elements against the .noise estimate; in a run by hand on the schematic before the chain was drawn, the estimate was 0.706 ps and the transient 0.845 ps, so the estimate held within 30 % for the white part; it has not been run on the extraction).
 
 The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`), with ngspice 45, Icarus Verilog 13, Verilator, Magic and netgen from `/usr/local/bin`, and a Python with the klayout module (`$PYTHON_EXE`) for the layout script. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which is printed at the end of `make test`.
 
@@ -94,7 +94,7 @@ Each bench's limit is at least three times its longest run on an otherwise idle 
 
 ## Drawn chain
 
-The chain, with its initial delay, latches, `done` gate and vbn decoupling, is drawn by `layout/vernier_chain.py` as a row of 78 columns of 25 um (12 of the initial delay, then the dummy stages and the 64 stages) with the decoupling banks above it. The chain wires run on met4 with a vdd shield halfway between them, so that neither chain's delays follow the other's timing. The latch output track passes under the slow element's drop below a vss plate, and both input pins are equal stubs beside their first elements. The fast and slow nodes are loaded alike within 0.16 fF. `doc/vernier_chain_layout.png` shows the last delay column, the first stages and the start of a decoupling bank, drawn by `layout/render.py`.
+The chain, with its initial delay, latches, `done` gate and vbn decoupling, is drawn by `layout/vernier_chain.py` as a row of 78 columns of 25 um (12 of the initial delay, then the dummy stages and the 64 stages) with the decoupling banks above it. The chain wires run on met4 with a vdd shield halfway between them, so that neither chain's delays follow the other's timing. The latch output track passes under the slow element's drop below a vss plate, and both input pins are equal stubs beside their first elements. On the shielded layout's extraction the fast and slow nodes are loaded alike within 0.16 fF (note on the extracted chain that did not shift rigidly). `doc/vernier_chain_layout.png` shows the last delay column, the first stages and the start of a decoupling bank, drawn by `layout/render.py`.
 
 `signoff run signoff/vernier_chain.toml` runs DRC, LVS, the extraction (capacitance only), the planted layout fault and the chain's own rows. Magic writes each starve unit and finger as a transistor of its own, which held 5.3 GB in one ngspice, so `make extracted` merges the parallel transistors into instances with `m` and `mult` (the kit scales mismatch by 1/sqrt(mult)) and keeps every capacitor. Both configurations name that netlist with the cell's `extracted` key, and every bench that holds the chain simulates it. The detect bench's latch search and the stage bench take the element, tap buffer and latch from the cells' schematics, since the extraction is flat, and the transitions row checks three predicted code transitions on the extracted chain's own latches.
 
