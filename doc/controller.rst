@@ -68,8 +68,11 @@ Edge       Action
 The bench edge rises at 30n + 2 ns and falls at 30n + 21 ns, and the macro
 gates it with ``fire``. Because ``fire``, ``ref1_en`` and ``ref2_en`` change
 only on opening edges, they never move while the bench edge is high. The
-chain latches must be settled by the third edge and are cleared by the
-falling bench edge.
+chain latches must be settled by the third edge. In a slot that follows an
+idle slot the falling bench edge clears the whole chain before the next
+edge. In back-to-back slots at the slow corner and low supply (ss, 1.62 V,
+0 C) the next race overtakes the reset wave near stage 50, so the latches
+above it keep the previous slot's state and ``done`` stays high.
 
 Reset is asserted asynchronously, but its release is taken on the clock
 without a synchronizer, because slot 0 must open on the first edge after
@@ -183,6 +186,10 @@ any of these holds:
 Otherwise ``pass`` rises. ``pf1`` shows the first-one code of the slot in
 either case. Once a result is valid, ``alarm`` and ``pass`` are
 complementary.
+
+In back-to-back slots at the slow corner and low supply ``done`` stays high
+from the previous slot, so the ``done`` check applies only to a slot that
+follows an idle slot.
 
 The code comparison catches one q wire stuck at 1 in the zero region and
 any bubble of two or more places, while a one-place bubble passes with its

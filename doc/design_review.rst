@@ -6,8 +6,10 @@ of failure, and worked through by hand calculation with the kit's Liberty
 tables and mismatch constants. A second reading of the plan added cases
 R1 to R5. The plan's second revision, after the first circuit, was read the
 same way and added cases 12 to 16, and its third revision, after the drawn
-chain, added cases 17 to 21. We keep each fault that held, its fix and the run that covers it.
-Where a run is not built yet, the case stands in ``signoff/pending``.
+chain, added cases 17 to 21. Case 22 came from a start-up run of the
+mirror with the detector's own load on vbn. We keep each fault that held,
+its fix and the run that covers it. Where a run is not built yet, the
+case stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -204,6 +206,13 @@ Where a run is not built yet, the case stands in ``signoff/pending``.
        from each calibration's own gain and compared with S = 15 fF.
      - drift bench (stored_false_alarms and stored_misses rows); the
        controller's RTL takes the rule when it is completed (pending)
+   * - 22
+     - A calibration on reset release races while the chain's 60 pF on vbn
+       still charges from 10 uA, and fails or stores a baseline read at the
+       wrong LSB.
+     - major
+     - A documented wait of 14 us before the start-up calibration.
+     - startup (startup_settle row)
    * - R1
      - With a stored baseline and 12 % imbalance, a centre drift of two
        codes and a resolution 15 % finer after a supply change put the

@@ -11,9 +11,9 @@ edge ─►[edge_gate]─┬─►[line_driver 1]─ l1_out ══ L1 ══ l1_
 
 Every delay that sets the code is a charge moved by a current mirrored from the 10 uA bias. Each chain element is a starved inverter, whose starve device sits at vss and whose switch sits beside the switched node, followed by a plain inverter that gives the chain node a sharp edge. The fast, slow and lag elements differ only in their count of N units (15, 12 and 9 fingers of w=0.42 l=1 at 10 uA each). The initial delay is a Vernier pre-chain of twelve lag elements on the L1 path against twelve fast elements on the L2 path, so it holds the L1 edge back by about 32 LSB at every corner. The line drivers charge their lines through 26 P units on vbpd, a mirror branch of its own, and each line ends in a starved receiver whose input nfet (w=8 l=0.6) sets its trip. Capacitance on L1 raises the code and capacitance on L2 lowers it, and balanced lines give code 32. The chain's vdd and vss rails must be strapped to the macro's met4 grid at least every 17 stages (about 200 um); fed from one end, the race current moves the starve bias by 5 mV.
 
-The controller calibrates at start-up with three slots (no reference, then the 40 fF reference on L1, then on L2), keeps the baseline code b and the thresholds from the two reference codes, and alarms when a detection leaves the band around b (doc/controller.rst). A baseline stored at production test is compared as an offset in fF, o = 80 fF (b - 32)/(c1 - c2), with a tolerance of 15 fF. The drift bench applies that rule today; the RTL does not take it yet.
+The controller calibrates at start-up with three slots (no reference, then the 40 fF reference on L1, then on L2), keeps the baseline code b and the thresholds from the two reference codes, and alarms when a detection leaves the band around b (doc/controller.rst). The start-up calibration must start at least 14 us after the supply and the 10 uA bias are present, while vbn settles. A baseline stored at production test is compared as an offset in fF, o = 80 fF (b - 32)/(c1 - c2), with a tolerance of 15 fF. The drift bench applies that rule today; the RTL does not take it yet.
 
-The macro holds no feedback amplifier, so no stability row applies. The bias mirror's wide-swing cascode has a second stable state, which the start-up row covers: the supply ramps from 0 V with the bias current present from the start and arriving after the supply, and every mirrored unit current must settle within 5 % of its operating point.
+The macro holds no feedback amplifier, so no stability row applies. The bias mirror's wide-swing cascode has a second stable state, which the start-up row covers. The supply ramps from 0 V in 10 us and in 20 ns with the bias current present from the start, and in 10 us with the bias arriving 2 us later, and every mirrored unit current must settle within 5 % of its operating point. The same bench loads vbn with the chain's 60 pF of decoupling and reads how long the unit currents take to come within 0.5 %, which sets the wait before the start-up calibration.
 
 ## Results
 
@@ -31,7 +31,7 @@ The figures below come from one whole `make test` of this revision (`.ci/run` in
 | alarm_40ff | spec | at least 3 sigma | 12.5 to 18.0 | 18.2 to 25.3 | 9.6 to 13.6 | extracted chain | detect |
 | quiet_12pct | spec | at least 3 sigma | 10.6 to 13.8 | 13.5 to 19.1 | 9.5 to 12.2 | extracted chain | detect |
 | jitter (printed, no row) | | estimate from .noise | 3.3 to 4.4 ps | 2.7 to 3.5 ps | 4.3 to 5.4 ps | extracted chain | detect |
-| startup | spec | at most 5 % | 0.10 % | 0.09 % | 0.11 % | schematic | startup |
+| startup | spec | at most 5 % | 0.096 % | 0.083 % | 0.105 % | schematic | startup (by hand, see below) |
 | model_agreement, threshold, band | spec | 1 code, 25 fF, 15 fF | not built | | | model | sweep |
 | logic_bench, logic_reset | spec | 0 | 0, 0 | | | RTL | logic |
 | flow_slack, flow_violations | spec | at least 0 ns, 0 | 0.145 ns, 0 | | | routed controller | flow |
@@ -41,6 +41,7 @@ The figures below come from one whole `make test` of this revision (`.ci/run` in
 | stage_lsb | own | 20 to 30 ps | 22.72 | 22.52 | 25.96 | schematic | stage |
 | stage_lsb_spread | own | at most 0.12 | 0.092 | | | schematic, 30 samples | stage |
 | decision_offset | own | at most 0.06 LSB | 0.063 (missed) | | | schematic, 30 samples | stage |
+| startup_settle | own | at most 14 us | 13.43 | 13.62 | 13.81 | schematic | startup (by hand, see below) |
 | receiver_trip | own | at most 10 mV | 6.32 mV | | | schematic, 30 samples | receiver |
 | bias_headroom | own | at least 50 mV | 146 | 95 | 164 | schematic | bias |
 | bias_unit_n, bias_unit_pd | own | 9.5 to 10.5 uA | 10.14, 9.92 | 10.02, 9.70 | 10.21, 10.07 | schematic | bias |
@@ -59,7 +60,7 @@ The figures below come from one whole `make test` of this revision (`.ci/run` in
 | drawn_chain_lsb | own | 20 to 30 ps at tt | 22.95 ps | | | extracted chain | chain (drawn chain's configuration) |
 | drawn_chain_transitions | own | at most 0.25 LSB at tt | 0.235 LSB | | | extracted chain | transitions |
 
-The energy row applies at tt only; the figures at the other corners are printed for reference. Every missed row stands in `signoff/pending` with its best figure and its recorded attempts. The design failures behind the missed rows and the history of the figures are in doc/notes: energy per detection (revision 2), the decision offset, the bias race, the shift error of the composed chain, the resolution and the centre moving with supply and temperature (drift), the done margin at ss_cold, and the centre code over mismatch, which the receiver's longer input nfet now holds within 31 to 34. The composed benches (sweep, detect, drift) run the chain once at a reference line state and shift its tap times to each state's chain inputs from front-end runs, and each checks itself against whole-detector states of its own (the composition rows). The monotonic row counts reversals of the front end's skew at every sweep point and of the drawn chain's own latches raced across the transition nearest the unprobed code in steps of at most 0.1 LSB (note on code reversals on the sweep bench). The function bench runs reset, calibration and three detections back to back (unprobed, 40 fF on L1, 40 fF on L2) with the controller in d_cosim (notes on the function bench's time reversal and fired slots). The crossed corners were run by hand outside CI (note on the crossed corners).
+The start-up rows come from `signoff sim signoff/detector.toml startup` run by hand at each corner on the revision that loads vbn with the chain's decoupling, after the whole run above. The energy row applies at tt only; the figures at the other corners are printed for reference. Every missed row stands in `signoff/pending` with its best figure and its recorded attempts. The design failures behind the missed rows and the history of the figures are in doc/notes: energy per detection (revision 2), the decision offset, the bias race, the shift error of the composed chain, the resolution and the centre moving with supply and temperature (drift), the done margin at ss_cold, and the centre code over mismatch, which the receiver's longer input nfet now holds within 31 to 34. The composed benches (sweep, detect, drift) run the chain once at a reference line state and shift its tap times to each state's chain inputs from front-end runs, and each checks itself against whole-detector states of its own (the composition rows). The monotonic row counts reversals of the front end's skew at every sweep point and of the drawn chain's own latches raced across the transition nearest the unprobed code in steps of at most 0.1 LSB (note on code reversals on the sweep bench). The function bench runs reset, calibration and three detections back to back (unprobed, 40 fF on L1, 40 fF on L2) with the controller in d_cosim (notes on the function bench's time reversal and fired slots). The crossed corners were run by hand outside CI (note on the crossed corners).
 
 ## Use
 
