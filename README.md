@@ -17,7 +17,7 @@ The macro holds no feedback amplifier, so no stability row applies. The bias mir
 
 ## Results
 
-The figures below come from one whole `make test` of this revision (`.ci/run` in a fresh clone of commit 95da225, 8 cores, an empty HOME, `../shared` beside it). Every bench that holds the chain (function, sweep, detect, drift, chain, bias race) simulates the drawn chain's merged extraction, capacitance only, with the other blocks as schematics with wire estimates; signoff's own table labels these rows "on the schematic" because it does not count the project's merge as an extraction. The stage, bias, start-up, reference-switch and receiver benches hold no chain and simulate the cells' schematics, and the detect bench's latch search takes the tap buffers and latches from the cells' schematics. No figure comes from the model yet. Mismatch rows give the range over samples 1 to 6. The detector's configuration ended in SIGNOFF FAIL on one stale pending row (the centre code, met in this run and since taken off the list), and every other failing row was on the pending list. make stopped there, so the drawn chain's configuration was run by itself in the same clone afterwards (`signoff run signoff/vernier_chain.toml`): SIGNOFF PASS, with DRC, LVS, the extraction, its two rows and the layout fault, in 18 minutes and 23 CPU-minutes.
+The figures below come from one whole `make test` of this revision (`.ci/run` in a fresh clone of commit cb67097, 8 cores, an empty HOME, `../shared` beside it). Every bench that holds the chain (function, sweep, detect, drift, chain, bias race) simulates the drawn chain's merged extraction, capacitance only, with the other blocks as schematics with wire estimates; signoff's own table labels these rows "on the schematic" because it does not count the project's merge as an extraction. The stage, bias, start-up, reference-switch and receiver benches hold no chain and simulate the cells' schematics, and the detect bench's latch search takes the tap buffers and latches from the cells' schematics. No figure comes from the model yet. Mismatch rows give the range over samples 1 to 6. The detector's configuration ended in SIGNOFF OPEN, with every failing row on the pending list, and the drawn chain's configuration in SIGNOFF PASS, with DRC, LVS, the extraction, its two rows and the layout fault. Every figure in the table but the two start-up rows, whose bench changed in between, read the same in the earlier whole run of commit 95da225.
 
 | row | kind | limit | tt | ss_cold | ff_hot | view | bench |
 |---|---|---|---|---|---|---|---|
@@ -31,7 +31,7 @@ The figures below come from one whole `make test` of this revision (`.ci/run` in
 | alarm_40ff | spec | at least 3 sigma | 12.5 to 18.0 | 18.2 to 25.3 | 9.6 to 13.6 | extracted chain | detect |
 | quiet_12pct | spec | at least 3 sigma | 10.6 to 13.8 | 13.5 to 19.1 | 9.5 to 12.2 | extracted chain | detect |
 | jitter (printed, no row) | | estimate from .noise | 3.3 to 4.4 ps | 2.7 to 3.5 ps | 4.3 to 5.4 ps | extracted chain | detect |
-| startup | spec | at most 5 % | 0.096 % | 0.083 % | 0.105 % | schematic | startup (by hand, see below) |
+| startup | spec | at most 5 % | 0.096 % | 0.083 % | 0.105 % | schematic | startup |
 | model_agreement, threshold, band | spec | 1 code, 25 fF, 15 fF | not built | | | model | sweep |
 | logic_bench, logic_reset | spec | 0 | 0, 0 | | | RTL | logic |
 | flow_slack, flow_violations | spec | at least 0 ns, 0 | 0.145 ns, 0 | | | routed controller | flow |
@@ -41,7 +41,7 @@ The figures below come from one whole `make test` of this revision (`.ci/run` in
 | stage_lsb | own | 20 to 30 ps | 22.72 | 22.52 | 25.96 | schematic | stage |
 | stage_lsb_spread | own | at most 0.12 | 0.092 | | | schematic, 30 samples | stage |
 | decision_offset | own | at most 0.06 LSB | 0.063 (missed) | | | schematic, 30 samples | stage |
-| startup_settle | own | at most 14 us | 13.43 | 13.62 | 13.81 | schematic | startup (by hand, see below) |
+| startup_settle | own | at most 14 us | 13.43 | 13.62 | 13.81 | schematic | startup |
 | receiver_trip | own | at most 10 mV | 6.32 mV | | | schematic, 30 samples | receiver |
 | bias_headroom | own | at least 50 mV | 146 | 95 | 164 | schematic | bias |
 | bias_unit_n, bias_unit_pd | own | 9.5 to 10.5 uA | 10.14, 9.92 | 10.02, 9.70 | 10.21, 10.07 | schematic | bias |
@@ -60,7 +60,7 @@ The figures below come from one whole `make test` of this revision (`.ci/run` in
 | drawn_chain_lsb | own | 20 to 30 ps at tt | 22.95 ps | | | extracted chain | chain (drawn chain's configuration) |
 | drawn_chain_transitions | own | at most 0.25 LSB at tt | 0.235 LSB | | | extracted chain | transitions |
 
-The start-up rows come from `signoff sim signoff/detector.toml startup` run by hand at each corner on the revision that loads vbn with the chain's decoupling, after the whole run above. The energy row applies at tt only; the figures at the other corners are printed for reference. Every missed row stands in `signoff/pending` with its best figure and its recorded attempts. The design failures behind the missed rows and the history of the figures are in doc/notes: energy per detection (revision 2), the decision offset, the bias race, the shift error of the composed chain, the resolution and the centre moving with supply and temperature (drift), the done margin at ss_cold, and the centre code over mismatch, which the receiver's longer input nfet now holds within 31 to 34. The composed benches (sweep, detect, drift) run the chain once at a reference line state and shift its tap times to each state's chain inputs from front-end runs, and each checks itself against whole-detector states of its own (the composition rows). The monotonic row counts reversals of the front end's skew at every sweep point and of the drawn chain's own latches raced across the transition nearest the unprobed code in steps of at most 0.1 LSB (note on code reversals on the sweep bench). The function bench runs reset, calibration and three detections back to back (unprobed, 40 fF on L1, 40 fF on L2) with the controller in d_cosim (notes on the function bench's time reversal and fired slots). The crossed corners were run by hand outside CI (note on the crossed corners).
+The energy row applies at tt only; the figures at the other corners are printed for reference. Every missed row stands in `signoff/pending` with its best figure and its recorded attempts. The design failures behind the missed rows and the history of the figures are in doc/notes: energy per detection (revision 2), the decision offset, the bias race, the shift error of the composed chain, the resolution and the centre moving with supply and temperature (drift), the done margin at ss_cold, and the centre code over mismatch, which the receiver's longer input nfet now holds within 31 to 34. The composed benches (sweep, detect, drift) run the chain once at a reference line state and shift its tap times to each state's chain inputs from front-end runs, and each checks itself against whole-detector states of its own (the composition rows). The monotonic row counts reversals of the front end's skew at every sweep point and of the drawn chain's own latches raced across the transition nearest the unprobed code in steps of at most 0.1 LSB (note on code reversals on the sweep bench). The function bench runs reset, calibration and three detections back to back (unprobed, 40 fF on L1, 40 fF on L2) with the controller in d_cosim (notes on the function bench's time reversal and fired slots). The crossed corners were run by hand outside CI (note on the crossed corners).
 
 ## Use
 
@@ -75,23 +75,23 @@ The project needs `signoff`, the sign-off tool installed on this machine (`signo
 
 ## Cost
 
-The whole `make test` above took 72 minutes on 8 cores and 460 CPU-minutes by the shell's own count (454 user, 6 system) up to the detector's configuration, and the drawn chain's configuration, which make did not reach, took 18 minutes and 23 CPU-minutes more. The 483 CPU-minutes are well over the 200 that a 2-core CI machine can afford, and the budget stands in the pending list (cpu_budget). Every run is one single-threaded ngspice at a time, and eight ran side by side for most of the hour, which slows each run about twofold in CPU time too (memory bandwidth). The table sums each bench's runs from the first and last file times of their run folders in that run, so the minutes hold that contention.
+The whole `make test` above took 91 minutes on 8 cores and 493 CPU-minutes by the shell's own count (486 user, 7 system), the drawn chain's configuration included. That is well over the 200 CPU-minutes that a 2-core CI machine can afford, and the budget stands in the pending list (cpu_budget). Every run is one single-threaded ngspice at a time, and eight ran side by side for most of the first hour, which slows each run about twofold in CPU time too (memory bandwidth). The table sums each bench's runs from the first and last file times of their run folders in that run, so the minutes hold that contention. The drawn chain's row adds signoff's own times for DRC, LVS and the extraction.
 
 | bench | runs | one run holds | longest run (min) | minutes | limit (min) |
 |---|---|---|---|---|---|
-| detect | 18 (6 samples at 3 corners) | chain run, front end, latch search, whole detector, noise | 17.5 | 204 | 40 |
-| function | 3 | seven slots of the whole detector with the controller | 41.6 | 112 | 90 |
-| sweep | 3 | chain run, front end, 5 or 6 stepped races, whole detector at two points | 26.9 | 70 | 60 |
-| drift | 3 | chain and front end in each of two states, starved chain | 11.0 | 33 | 35 |
-| chain | 3 | the chain alone over one slot | 5.4 | 16 | 15 |
-| stage | 33 (30 samples at tt, 3 corners) | one stage between its neighbours | 0.5 | 12 | 5 |
-| bias_race | 3 | the whole chain and both drivers firing | 2.9 | 7 | 10 |
-| flow | 1 | the controller through the stock OpenROAD flow | 6.6 | 7 | 20 |
+| detect | 18 (6 samples at 3 corners) | chain run, front end, latch search, whole detector, noise | 17.2 | 211 | 40 |
+| function | 3 | seven slots of the whole detector with the controller | 43.9 | 117 | 90 |
+| sweep | 3 | chain run, front end, 5 or 6 stepped races, whole detector at two points | 27.0 | 69 | 60 |
+| drift | 3 | chain and front end in each of two states, starved chain | 10.1 | 30 | 35 |
+| chain | 3 | the chain alone over one slot | 5.2 | 15 | 15 |
+| stage | 33 (30 samples at tt, 3 corners) | one stage between its neighbours | 0.4 | 11 | 5 |
+| bias_race | 3 | the whole chain and both drivers firing | 2.6 | 7 | 10 |
+| flow | 1 | the controller through the stock OpenROAD flow | 5.7 | 6 | 20 |
 | planted circuit fault | 3 | the chain bench on a patched copy | | 6 | |
-| logic, bias, startup, ref_switch, receiver | 41 | | under 1 | 1 | 5 to 10 |
-| drawn chain's configuration | DRC, LVS, extraction, chain, transitions, layout fault | | 15.5 (transitions) | 23 | 15 to 35 |
+| logic, bias, startup, ref_switch, receiver | 40 | | under 1 | 1 | 5 to 10 |
+| drawn chain's configuration | DRC, LVS, extraction, chain, transitions, layout fault | | 15.3 (transitions) | 26 | 15 to 35 |
 
-Each bench's limit is at least three times its longest run on an otherwise idle core, which is about half the loaded figure above. Under this load the function runs (39 to 42 minutes) and the sweep at ss_cold (27 minutes) passed the 25 minutes that one run may take, and detect took 11 minutes a sample against the 3.3 that the plan allows. These stand in the pending list with the CPU budget.
+Each bench's limit is at least three times its longest run on an otherwise idle core, which is about half the loaded figure above. Under this load the function runs (32 to 44 minutes) and the sweep at ss_cold (27 minutes) passed the 25 minutes that one run may take, and a detect sample took 8 to 17 minutes against the 3.3 that the plan allows. These stand in the pending list with the CPU budget.
 
 ## Drawn chain
 
