@@ -108,16 +108,13 @@ echo "unit_error_pct = $&unit_error_pct"
 * Each unit's settling time is its last crossing of 0.5 % from its
 * operating point, counted from the moment both the supply and the bias are
 * present (a 10 us, b 13 us, c 20 ns). The crossings mean nothing unless
-* every unit ends inside 0.5 %, so the run is voided otherwise.
+* every unit ends inside 0.5 %, so settle_us is left unprinted otherwise.
 let dev_n_a = abs(i(vdn_a)/op1.op_n_a + 1)*100
 let dev_pd_a = abs(i(vdp_a)/op1.op_pd_a - 1)*100
 let dev_n_b = abs(i(vdn_b)/op1.op_n_b + 1)*100
 let dev_pd_b = abs(i(vdp_b)/op1.op_pd_b - 1)*100
 let dev_n_c = abs(i(vdn_c)/op1.op_n_c + 1)*100
 let dev_pd_c = abs(i(vdp_c)/op1.op_pd_c - 1)*100
-if unit_error_pct ge 0.5
-  echo "Error: a unit current ends outside 0.5 % of its operating point"
-end
 meas tran cross_n_a when dev_n_a=0.5 cross=last
 meas tran cross_pd_a when dev_pd_a=0.5 cross=last
 meas tran cross_n_b when dev_n_b=0.5 cross=last
@@ -131,12 +128,16 @@ let settle_pd_b = (cross_pd_b - 13u)*1e6
 let settle_n_c = (cross_n_c - 20n)*1e6
 let settle_pd_c = (cross_pd_c - 20n)*1e6
 let settle_us = max(max(max(settle_n_a, settle_pd_a), max(settle_n_b, settle_pd_b)), max(settle_n_c, settle_pd_c))
-echo "settle_n_present_us = $&settle_n_a"
-echo "settle_pd_present_us = $&settle_pd_a"
-echo "settle_n_late_us = $&settle_n_b"
-echo "settle_pd_late_us = $&settle_pd_b"
-echo "settle_n_fast_us = $&settle_n_c"
-echo "settle_pd_fast_us = $&settle_pd_c"
-echo "settle_us = $&settle_us"
+if unit_error_pct lt 0.5
+  echo "settle_n_present_us = $&settle_n_a"
+  echo "settle_pd_present_us = $&settle_pd_a"
+  echo "settle_n_late_us = $&settle_n_b"
+  echo "settle_pd_late_us = $&settle_pd_b"
+  echo "settle_n_fast_us = $&settle_n_c"
+  echo "settle_pd_fast_us = $&settle_pd_c"
+  echo "settle_us = $&settle_us"
+else
+  echo "a unit current ends outside 0.5 % of its operating point, so no settling time is read"
+end
 .endc
 .end
