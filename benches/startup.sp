@@ -115,20 +115,20 @@ let dev_n_b = abs(i(vdn_b)/op1.op_n_b + 1)*100
 let dev_pd_b = abs(i(vdp_b)/op1.op_pd_b - 1)*100
 let dev_n_c = abs(i(vdn_c)/op1.op_n_c + 1)*100
 let dev_pd_c = abs(i(vdp_c)/op1.op_pd_c - 1)*100
-meas tran cross_n_a when dev_n_a=0.5 cross=last
-meas tran cross_pd_a when dev_pd_a=0.5 cross=last
-meas tran cross_n_b when dev_n_b=0.5 cross=last
-meas tran cross_pd_b when dev_pd_b=0.5 cross=last
-meas tran cross_n_c when dev_n_c=0.5 cross=last
-meas tran cross_pd_c when dev_pd_c=0.5 cross=last
-let settle_n_a = (cross_n_a - 10u)*1e6
-let settle_pd_a = (cross_pd_a - 10u)*1e6
-let settle_n_b = (cross_n_b - 13u)*1e6
-let settle_pd_b = (cross_pd_b - 13u)*1e6
-let settle_n_c = (cross_n_c - 20n)*1e6
-let settle_pd_c = (cross_pd_c - 20n)*1e6
-let settle_us = max(max(max(settle_n_a, settle_pd_a), max(settle_n_b, settle_pd_b)), max(settle_n_c, settle_pd_c))
 if unit_error_pct lt 0.5
+  meas tran cross_n_a when dev_n_a=0.5 cross=last
+  meas tran cross_pd_a when dev_pd_a=0.5 cross=last
+  meas tran cross_n_b when dev_n_b=0.5 cross=last
+  meas tran cross_pd_b when dev_pd_b=0.5 cross=last
+  meas tran cross_n_c when dev_n_c=0.5 cross=last
+  meas tran cross_pd_c when dev_pd_c=0.5 cross=last
+  let settle_n_a = (cross_n_a - 10u)*1e6
+  let settle_pd_a = (cross_pd_a - 10u)*1e6
+  let settle_n_b = (cross_n_b - 13u)*1e6
+  let settle_pd_b = (cross_pd_b - 13u)*1e6
+  let settle_n_c = (cross_n_c - 20n)*1e6
+  let settle_pd_c = (cross_pd_c - 20n)*1e6
+  let settle_us = max(max(max(settle_n_a, settle_pd_a), max(settle_n_b, settle_pd_b)), max(settle_n_c, settle_pd_c))
   echo "settle_n_present_us = $&settle_n_a"
   echo "settle_pd_present_us = $&settle_pd_a"
   echo "settle_n_late_us = $&settle_n_b"
