@@ -11,7 +11,8 @@ third slots and every streamed detection. The latches above about stage
 50 kept the previous slot's state and done stayed high from the previous
 slot. No decision went wrong in that run (calibration b 32, c1 38, c2 25,
 an unprobed bus passed, 40 fF on either line alarmed). At tt and ff_hot the
-whole chain cleared.
+whole chain cleared. That run was a scratch run of the whole detector made
+outside CI, its folder was not kept, and it was not repeated for this note.
 
 Cause
 -----
